@@ -1,0 +1,79 @@
+"""Comparator offset trim for the tester: inputs shorted at VCM, word searched on the codes."""
+import math
+from dataclasses import dataclass
+
+CODES = 1024
+UPPER_HALF = CODES // 2
+WORD_LOW = -31
+WORD_HIGH = 31
+MINIMUM_READS = 1
+
+
+class TrimError(Exception):
+    pass
+
+
+@dataclass
+class TrimResult:
+    word: int
+    balance: float
+    reads: int
+
+
+def word_pins(word):
+    """TRIM5..TRIM0 levels for a sign-magnitude word."""
+    if not isinstance(word, int) or not WORD_LOW <= word <= WORD_HIGH:
+        raise TrimError(f"trim word {word!r} outside {WORD_LOW} to {WORD_HIGH}")
+    magnitude = abs(word)
+    return (int(word < 0),) + tuple((magnitude >> bit) & 1 for bit in range(4, -1, -1))
+
+
+def balance(codes, minimum=MINIMUM_READS):
+    """Share of codes at or above 512 less the share at or below 511."""
+    try:
+        values = list(codes)
+    except TypeError:
+        raise TrimError("the reader returned no sequence of codes") from None
+    if len(values) < minimum:
+        raise TrimError(f"the reader returned {len(values)} codes, at least {minimum} needed")
+    upper = lower = 0
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise TrimError(f"code {value!r} is not a number")
+        if math.isnan(value) or value != int(value) or not 0 <= value < CODES:
+            raise TrimError(f"code {value!r} is not a code from 0 to {CODES - 1}")
+        if value >= UPPER_HALF:
+            upper += 1
+        else:
+            lower += 1
+    return (upper - lower) / len(values)
+
+
+def search(read, low=WORD_LOW, high=WORD_HIGH, minimum=MINIMUM_READS):
+    """Bisect the word on the sign of the balance, which falls as the word grows."""
+    cache = {}
+
+    def measure(word):
+        if word not in cache:
+            cache[word] = balance(read(word), minimum)
+        return cache[word]
+
+    if measure(low) < 0 or measure(high) > 0:
+        raise TrimError(
+            f"balance {measure(low):+.3f} at word {low} and {measure(high):+.3f} at word {high}: "
+            "the offset is outside the trim range or the trim acts the wrong way"
+        )
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        value = measure(middle)
+        if value == 0:
+            return TrimResult(middle, 0.0, len(cache))
+        if value > 0:
+            low = middle
+        else:
+            high = middle
+
+    # better neighbour, the lower word on a tie
+    word = low if abs(measure(low)) <= abs(measure(high)) else high
+    return TrimResult(word, measure(word), len(cache))

@@ -1,0 +1,134 @@
+import numpy as np
+import pytest
+
+from sar10 import measure
+
+
+def sine(length=1024, cycles=127, amplitude=1.0, harmonic=0.0, order=3):
+    phase = 2 * np.pi * cycles * np.arange(length) / length
+    return amplitude * np.sin(phase) + harmonic * np.sin(order * phase + 0.3)
+
+
+def ideal_codes(volts):
+    return np.clip(np.floor(np.asarray(volts) / measure.LSB_V + 512), 0, 1023).astype(int)
+
+
+# spectrum
+
+def test_harmonic_at_minus_70_dbc_sets_sfdr():
+    figures = measure.spectrum(sine(harmonic=10 ** (-70 / 20)))
+    assert figures.sfdr_db == pytest.approx(70.0, abs=0.01)
+    assert figures.thd_db == pytest.approx(-70.0, abs=0.01)
+    assert figures.signal_bin == 127
+
+
+def test_half_the_harmonic_is_six_db_better():
+    figures = measure.spectrum(sine(harmonic=0.5 * 10 ** (-70 / 20)))
+    assert figures.sfdr_db == pytest.approx(76.02, abs=0.01)
+
+
+def test_ideal_ten_bit_quantizer_gives_textbook_sndr():
+    volts = sine(length=4096, cycles=1021, amplitude=1.133)
+    figures = measure.sine_spectrum(ideal_codes(volts))
+    assert figures.sndr_db == pytest.approx(61.48, abs=0.3)
+    assert figures.enob == pytest.approx(9.92, abs=0.06)
+
+
+def test_clipped_sine_is_refused():
+    with pytest.raises(ValueError, match="clipped"):
+        measure.sine_spectrum(ideal_codes(sine(cycles=31, length=64, amplitude=1.25)))
+
+
+@pytest.mark.parametrize("record", [[], [1.0] * 8, [0.0, float("nan")] * 16, ["x"] * 32, [0.0] * 64])
+def test_missing_or_corrupted_records_fail(record):
+    with pytest.raises(ValueError):
+        measure.spectrum(record)
+
+
+def test_codes_out_of_range_fail():
+    with pytest.raises(ValueError):
+        measure.sine_spectrum([1024] + [500] * 63)
+
+
+# endpoint linearity
+
+def test_ideal_dc_points_have_half_lsb_error_at_most():
+    volts = np.linspace(-1.14, 1.14, 8)
+    figures = measure.endpoint_linearity(volts, ideal_codes(volts))
+    assert figures.inl_max_lsb <= 0.5 + 1e-9
+    assert abs(figures.gain_error_pct) < 0.1
+    assert abs(figures.offset_error_lsb) < 0.6
+
+
+@pytest.mark.parametrize("index, error", [(2, +3), (5, -3)])
+def test_worst_point_is_found_either_way(index, error):
+    volts = np.linspace(-1.14, 1.14, 8)
+    codes = volts / measure.LSB_V + 511.5
+    codes = np.round(codes)
+    codes[index] += error
+    other = 5 if index == 2 else 2
+    codes[other] -= np.sign(error) * 1
+    figures = measure.endpoint_linearity(volts, codes.astype(int))
+    assert figures.inl_max_lsb == pytest.approx(3.0, abs=0.6)
+    assert np.sign(figures.inl_lsb[index]) == np.sign(error)
+
+
+def test_gain_and_offset_signs():
+    volts = np.linspace(-1.0, 1.0, 8)
+    codes = np.round(volts / measure.LSB_V * 1.02 + 511.5 + 10)
+    figures = measure.endpoint_linearity(volts, codes.astype(int))
+    assert figures.gain_error_pct == pytest.approx(2.0, abs=0.1)
+    assert figures.offset_error_lsb == pytest.approx(10.0, abs=0.6)
+    assert figures.full_scale_v == pytest.approx(2.4 / 1.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("volts, codes", [([], []), ([0.1, 0.2], [1, 2]),
+                                           ([0.1, 0.2, float("nan")], [1, 2, 3]),
+                                           ([0.1, 0.2, 0.3], [1, 2]), ([0.1, 0.2, 0.3], [1, 2, 1024])])
+def test_missing_or_corrupted_dc_points_fail(volts, codes):
+    with pytest.raises(ValueError):
+        measure.endpoint_linearity(volts, codes)
+
+
+# DNL
+
+def test_ideal_ramp_has_no_dnl():
+    ramp = np.linspace(-1.2, 1.2, 1024 * 16, endpoint=False) + measure.LSB_V / 32
+    figures = measure.histogram_dnl(ideal_codes(ramp))
+    assert figures.dnl_max_lsb < 0.02
+    assert figures.missing_codes == 0
+
+
+@pytest.mark.parametrize("weights, code", [
+    ([512 + 1, 256, 128, 64, 32, 16, 8, 4, 2, 1], 512),
+    ([512, 256, 128, 64, 32, 16, 8, 4, 2, 1 + 0.5], 1),
+])
+def test_unequal_bit_weights_in_both_orders(weights, code):
+    """A heavy MSB widens code 511; a heavy LSB narrows every odd code."""
+    ramp = np.linspace(-1.2, 1.2, 1024 * 32, endpoint=False) + measure.LSB_V / 64
+    residue = ramp / measure.LSB_V + 512
+    codes = np.zeros(ramp.size, dtype=int)
+    level = np.zeros(ramp.size)
+    for bit, weight in zip(range(9, -1, -1), weights):
+        decision = residue >= level + weight
+        level = np.where(decision, level + weight, level)
+        codes |= decision.astype(int) << bit
+    figures = measure.histogram_dnl(codes)
+    if code == 512:
+        assert figures.dnl_lsb[511 - 1] == pytest.approx(1.0, abs=0.1)
+        assert figures.dnl_max_lsb == pytest.approx(1.0, abs=0.1)
+    else:
+        assert figures.dnl_lsb[1 - 1] == pytest.approx(-0.5, abs=0.1)
+        assert figures.dnl_lsb[2 - 1] == pytest.approx(+0.5, abs=0.1)
+
+
+def test_sine_histogram_of_ideal_converter():
+    length = 1 << 17
+    volts = sine(length=length, cycles=4093, amplitude=1.25)
+    figures = measure.histogram_dnl(ideal_codes(volts), sine=True)
+    assert figures.dnl_max_lsb < 0.15
+
+
+def test_short_histogram_fails():
+    with pytest.raises(ValueError):
+        measure.histogram_dnl([512] * 100)

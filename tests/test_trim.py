@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from sar10 import trim
+
+STEP_LSB = 0.6
+
+
+def converter_reader(threshold_at_zero_word, noise_lsb=0.0, reads=200, seed=7, direction=+1):
+    """Reader of a converter whose 511|512 threshold moves by STEP_LSB a word."""
+    generator = np.random.default_rng(seed)
+
+    def threshold(word):
+        return threshold_at_zero_word + direction * STEP_LSB * word
+
+    def read(word):
+        noise = generator.normal(0.0, noise_lsb, reads) if noise_lsb else np.zeros(reads)
+        return [512 if value > threshold(word) else 511 for value in noise]
+
+    return read, threshold
+
+
+@pytest.mark.parametrize("residual", [+0.4, -0.4])
+def test_noisy_tester_finds_the_nearest_word(residual):
+    read, threshold = converter_reader(residual - STEP_LSB * 9, noise_lsb=0.15)
+    result = trim.search(read)
+    best = min(range(-31, 32), key=lambda word: abs(threshold(word)))
+    assert result.word == best
+    assert abs(threshold(result.word)) <= STEP_LSB / 2 + 1e-9
+
+
+@pytest.mark.parametrize("offset_lsb", [-17.0, +11.3])
+def test_search_reaches_both_ends_of_the_range(offset_lsb):
+    read, threshold = converter_reader(offset_lsb, noise_lsb=0.15)
+    result = trim.search(read)
+    assert abs(threshold(result.word)) <= STEP_LSB / 2 + 0.05
+    assert result.reads <= 9
+
+
+def test_tie_at_511_5_is_kept():
+    def read(word):
+        return [511, 512] * 50 if word == 3 else ([512] * 100 if word < 3 else [511] * 100)
+
+    result = trim.search(read)
+    assert result.word == 3
+    assert result.balance == 0.0
+
+
+def test_reversed_trim_fails():
+    read, _ = converter_reader(-3.0, noise_lsb=0.15, direction=-1)
+    with pytest.raises(trim.TrimError, match="wrong way"):
+        trim.search(read)
+
+
+def test_offset_beyond_the_range_fails():
+    read, _ = converter_reader(STEP_LSB * 40)
+    with pytest.raises(trim.TrimError):
+        trim.search(read)
+
+
+@pytest.mark.parametrize("codes", [[], None, ["511"] * 8, [float("nan")] * 8, [1024] * 8,
+                                    [-1] * 8, [511.5] * 8, [True] * 8])
+def test_empty_or_garbled_reads_fail(codes):
+    with pytest.raises(trim.TrimError):
+        trim.search(lambda word: codes)
+
+
+def test_short_read_fails():
+    with pytest.raises(trim.TrimError, match="at least 16"):
+        trim.search(lambda word: [511] * 8, minimum=16)
+
+
+@pytest.mark.parametrize("word, pins", [(0, (0, 0, 0, 0, 0, 0)), (5, (0, 0, 0, 1, 0, 1)),
+                                        (-5, (1, 0, 0, 1, 0, 1)), (31, (0, 1, 1, 1, 1, 1)),
+                                        (-16, (1, 1, 0, 0, 0, 0))])
+def test_word_pins(word, pins):
+    assert trim.word_pins(word) == pins
+
+
+@pytest.mark.parametrize("word", [32, -32, 1.0])
+def test_word_outside_the_range_fails(word):
+    with pytest.raises(trim.TrimError):
+        trim.word_pins(word)
