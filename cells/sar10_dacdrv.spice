@@ -1,0 +1,64 @@
+* SAR10 three-level bottom-plate drivers, one side
+.subckt sar10_dacdrv UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1 UP0 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
++ B8 B7 B6 B5 B4 B3 B2 B1 B0 BD VREFP VCM VDD VSS
+
+* Bits
+* The rail switches of the two largest bits are wider so the C8 step settles in
+* a few ns. The rest are near minimum, since bottom-plate charge is small.
+x8 UP8 DN8 B8 VREFP VCM VDD VSS sar10_dacdrv_bit wn=1.0 wp=2.0
+x7 UP7 DN7 B7 VREFP VCM VDD VSS sar10_dacdrv_bit wn=0.84 wp=1.68
+x6 UP6 DN6 B6 VREFP VCM VDD VSS sar10_dacdrv_bit wn=0.42 wp=0.84
+x5 UP5 DN5 B5 VREFP VCM VDD VSS sar10_dacdrv_bit wn=0.42 wp=0.84
+x4 UP4 DN4 B4 VREFP VCM VDD VSS sar10_dacdrv_bit wn=0.42 wp=0.84
+x3 UP3 DN3 B3 VREFP VCM VDD VSS sar10_dacdrv_bit wn=0.42 wp=0.84
+x2 UP2 DN2 B2 VREFP VCM VDD VSS sar10_dacdrv_bit wn=0.42 wp=0.84
+x1 UP1 DN1 B1 VREFP VCM VDD VSS sar10_dacdrv_bit wn=0.42 wp=0.84
+x0 UP0 DN0 B0 VREFP VCM VDD VSS sar10_dacdrv_bit wn=0.42 wp=0.84
+
+* BD stays at VCM through the same switch as the bits, so its series resistance matches
+xbdn BD VDD VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ always on, as the bits' VCM gate
+xbdp BD VSS VCM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ always on, twice the NMOS for mobility
+.ends sar10_dacdrv
+
+* One bit: VCM when UP = DN = 0, VREFP on UP, VSS on DN.
+* Break before make: the rail gates wait for the VCM gate's own inverse (vcm_off),
+* so VCM opens first, and closes again only after both rail gates are off.
+* UP and DN together leave the plate at VCM and never join VREFP to VSS.
+.subckt sar10_dacdrv_bit UP DN B VREFP VCM VDD VSS wn=0.42 wp=0.84
+
+* VCM enable: NOR(UP, DN)
+xnor_p1 nor_mid UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ series pair, twice minimum
+xnor_p2 vcm_on DN nor_mid VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ series pair, twice minimum
+xnor_n1 vcm_on UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ minimum
+xnor_n2 vcm_on DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ minimum
+xinv_vp vcm_off vcm_on VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+xinv_vn vcm_off vcm_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+
+* Input inverses
+xinv_up_p up_b UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ minimum inverter
+xinv_up_n up_b UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum inverter
+xinv_dn_p dn_b DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ minimum inverter
+xinv_dn_n dn_b DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum inverter
+
+* VREFP gate (active low): NAND(UP, dn_b, vcm_off)
+xpg_p1 p_gate UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26      $ parallel pull-up, minimum
+xpg_p2 p_gate dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    $ parallel pull-up, minimum
+xpg_p3 p_gate vcm_off VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ parallel pull-up, minimum
+xpg_n1 p_gate UP pg_1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1       $ stack of three, three times minimum
+xpg_n2 pg_1 dn_b pg_2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1       $ stack of three
+xpg_n3 pg_2 vcm_off VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1     $ stack of three
+
+* VSS gate (active high): NOR(dn_b, UP, vcm_on)
+xng_p1 ng_1 dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1        $ stack of three, wider for the rise
+xng_p2 ng_2 UP ng_1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1         $ stack of three
+xng_p3 n_gate vcm_on ng_2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1   $ stack of three
+xng_n1 n_gate dn_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ parallel pull-down, minimum
+xng_n2 n_gate UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ parallel pull-down, minimum
+xng_n3 n_gate vcm_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ parallel pull-down, minimum
+
+* Plate switches
+xsw_p B p_gate VREFP VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}   $ to VREFP, Vsg 1.2 V
+xsw_n B n_gate VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}     $ to VSS, full Vgs
+xsw_vn B vcm_on VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ VCM gate, settles in track only
+xsw_vp B vcm_off VCM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ VCM gate, PMOS half
+.ends sar10_dacdrv_bit
