@@ -38,6 +38,9 @@ module sar10_logic (
     assign unused_cmp_n = CMP_N;
 
     // Sequencer
+    // EN is sampled at the rising edge like the comparator, so an abort takes
+    // effect at the first edge that sees EN low. RST_N has no synchronizer, so
+    // its release must keep clear of the rising edge of CLK.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             running <= 1'b0;

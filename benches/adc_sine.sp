@@ -1,0 +1,64 @@
+* SAR10 whole converter, 64 coherent conversions of a near-Nyquist sine at -0.5 dBFS
+.include $ROOT/cells/sar10_core.spice
+.include $ROOT/benches/sar10_logic.spice
+
+* Supplies and references
+vdd vdd 0 {vdd}
+vrefp_source vrefp_supply 0 {vrefp}
+rrefp vrefp_supply vrefp 10
+vcm_source vcm_supply 0 {vcm}
+rvcm vcm_supply vcm 10
+
+* Clock, reset, enable
+* Reset is held for four cycles, then the logic tracks for six cycles and
+* converts from the rising edge at 1.25 us on.
+vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 500n 0 501n {vdd})
+rrst rst_source rst_n 50
+ven en_source 0 {vdd}
+ren en_source en 50
+
+* Input
+* 31 periods in 64 conversions of 2 us, 1.133 V differential peak.
+.param amplitude = 0.5665
+.param frequency = {31 / 64 * 500k}
+vinp vinp_source 0 sin({vcm} {amplitude} {frequency} 0 0 0)
+rinp vinp_source vinp 50
+vinn vinn_source 0 sin({vcm} {-amplitude} {frequency} 0 0 0)
+rinn vinn_source vinn 50
+
+* Converter
+xcore vinp vinn vrefp vcm vdd 0 sample comp_clk
++ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ 0 0 0 0 0 0 outp outn sar10_core
+xlogic clk rst_n en outp outn sample comp_clk
++ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd sar10_logic
+
+* 65 conversions; the first is dropped by the post script
+.tran 5n 132u
+.save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ i(vdd) i(vrefp_source) i(vcm_source)
+
+.control
+run
+
+* Power over the last 64 conversions, each source counted only if it delivers
+let power_vdd = -v(vdd) * i(vdd)
+let power_vrefp = -v(vrefp_supply) * i(vrefp_source)
+let power_vcm = -v(vcm_supply) * i(vcm_source)
+meas tran vdd_average avg power_vdd from=4u to=132u
+meas tran vrefp_average avg power_vrefp from=4u to=132u
+meas tran vcm_average avg power_vcm from=4u to=132u
+let power_vdd_uw = vdd_average * 1e6
+let power_vrefp_uw = vrefp_average * 1e6
+let power_vcm_uw = vcm_average * 1e6
+let power_uw = (power_vdd_uw > 0) * power_vdd_uw + (power_vrefp_uw > 0) * power_vrefp_uw + (power_vcm_uw > 0) * power_vcm_uw
+print power_vdd_uw power_vrefp_uw power_vcm_uw power_uw
+
+* Codes on a 5 ns grid for the post script
+linearize v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+wrdata adc_sine_codes.txt v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+.endc
+.end
