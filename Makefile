@@ -4,7 +4,7 @@ RTL := rtl/sar10_logic.sv rtl/sar10_cosim.sv
 COSIM := build/rtl/sar10_cosim.so
 COSIM_WORK := build/rtl/work
 
-.PHONY: all cosim clean test check signoff
+.PHONY: all cosim clean test check signoff sine
 
 all: cosim
 
@@ -45,3 +45,8 @@ signoff: cosim
 	exit $$status
 
 check: test signoff
+
+# The whole converter at the typical corner: 64 codes of a near-Nyquist sine and its figures
+sine: cosim
+	signoff sim signoff/sar10.toml adc_sine --corner tt
+	@echo "codes:"; tr '\n' ' ' < build/signoff/sar10.sim.adc_sine/spec/adc_sine/tt/adc_sine_record.txt; echo

@@ -1,14 +1,353 @@
-switch start-up scratch
-.subckt tmp_cdac TOP VSS
-Xc TOP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=512 m=512
-.ends
-Vdd vdd 0 {vdd}
-Vs samp 0 pulse(0 {vdd} 100n 1n 1n 750n 2000n)
-Vin vin_s 0 1.2
+SAR10 sampling switch start-up, reset, EN, channel-change and power-down stress
+
+* supply ramps up from zero, down in hold, up again, and down in track
+Vdd vdd 0 pwl(0 0 1u {vdd} 16.5u {vdd} 17.5u 0 18.5u 0 19.5u {vdd} 21.5u {vdd} 22.5u 0)
+
+* bottom plates parked at VCM, as in track and reset
+Vcm vcm_s 0 {vcm}
+Rcm vcm_s vcm 10
+
+* input channel changes, each while SAMPLE is low
+* 0 V from 5 us leaves the top plate at 0 V for the full-range step to 1.2 V at 7.2 us
+Vin vin_s 0 pwl(0 0.9 5u 0.9 5.001u 0 7.2u 0 7.201u 1.2 10u 1.2 10.001u 1.25)
 Rin vin_s vin 50
-Xp vin top samp vdd 0 sar10_bootsw
-Xc top 0 tmp_cdac
-.tran 0.1n 3u
-.meas tran vtop find v(top) at=2.9u
-.meas tran vg max v(xp.g)
+
+* SAMPLE from the logic
+* reset to 2 us, six-cycle track, three conversions, EN low from 8.75 us to 13 us,
+* six-cycle track, one conversion, then reset and power-down. After the second
+* power-up, SAMPLE is high at 21 us and follows VDD down from 21.5 us, as when the
+* supply fails in the middle of a track phase.
+Vsample sample 0 pwl(0 0 2u 0 2.001u {vdd} 2.75u {vdd} 2.751u 0
++ 4u 0 4.001u {vdd} 4.75u {vdd} 4.751u 0
++ 6u 0 6.001u {vdd} 6.75u {vdd} 6.751u 0
++ 8u 0 8.001u {vdd} 8.75u {vdd} 8.751u 0
++ 13u 0 13.001u {vdd} 13.75u {vdd} 13.751u 0
++ 15u 0 15.001u {vdd} 15.75u {vdd} 15.751u 0
++ 21u 0 21.001u {vdd} 21.5u {vdd} 22.5u 0)
+
+Xsw vin top sample vdd 0 sar10_bootsw
+Xdac top vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sar10_cdac
+
+.control
+save v(vdd) v(sample) v(vin) v(top) v(xsw.g) v(xsw.cbt) v(xsw.cbb) v(xsw.x) v(xsw.s) v(xsw.sn) v(xsw.snd) v(xsw.pdm)
+
+* The default truncation tolerance lets trapezoidal steps ring at the 1 ns SAMPLE
+* edges and reports up to 0.1 V of glitch that a 20 ps step does not show.
+option trtol=1
+tran 0.1n 23.5u
+
+* start-up in 125 ns cycles from VDD at 90%
+meas tran vdd_final_v find v(vdd) at=10u
+let vdd_limit = 0.9 * vdd_final_v
+meas tran vdd_ready_s when v(vdd)=$&vdd_limit rise=1
+let boost = v(xsw.cbt) - v(xsw.cbb)
+meas tran boost_settled_v find boost at=12u
+let boost_limit = 0.95 * boost_settled_v
+meas tran boost_ready_s when boost=$&boost_limit rise=1
+let settle_cycles = (boost_ready_s - vdd_ready_s) / 125n
+echo "settle_cycles = $&settle_cycles"
+
+* gate drive at the end of the first and a late track phase
+let drive = v(xsw.g) - v(vin)
+meas tran first_drive_v find drive at=2.74u
+meas tran late_drive_v find drive at=15.74u
+
+* top plate after the full-range step, end of track
+let step_error = v(top) - v(vin)
+meas tran step_error_v find step_error at=8.74u
+
+* device stress, every pair of terminals of every MOSFET
+* The sequence covers power-up, reset, EN, the channel change and the power-down
+* in hold. The channel change runs from the step in hold to the end of the next
+* track phase.
+let sequence = time lt 21.5u
+let channel_change = (time ge 7.2u) and (time le 8.76u)
+let powerdown_track = time ge 21.5u
+let stress_sequence_v = 0
+let stress_channel_change_v = 0
+let stress_powerdown_track_v = 0
+let stress_vgs_v = 0
+let span = abs(v(sample))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(sample)-v(vdd))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.g)-v(xsw.cbt))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.g)-v(xsw.cbb))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.x)-v(xsw.cbt))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.s)-v(xsw.cbb))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(vdd)-v(xsw.pdm))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.g)-v(top))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let stress_vgd_v = 0
+let span = abs(v(sample)-v(xsw.sn))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.sn)-v(xsw.s))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.s)-v(xsw.snd))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.g)-v(vdd))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.snd)-v(xsw.cbb))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.g)-v(vin))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.x)-v(xsw.g))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.s)-v(xsw.x))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.sn)-v(xsw.pdm))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let stress_vds_v = 0
+let span = abs(v(xsw.sn))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.sn)-v(vdd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.s))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.s)-v(vdd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.snd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.snd)-v(vdd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(vdd)-v(xsw.cbt))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.cbb))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(vin)-v(xsw.cbb))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.x)-v(xsw.cbb))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.g)-v(xsw.pdm))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(xsw.pdm))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let span = abs(v(vin)-v(top))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let peak = vecmax(span * sequence)
+let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
+let peak = vecmax(span * channel_change)
+let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
+let peak = vecmax(span * powerdown_track)
+let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
+let stress_max_v = (stress_vgs_v + stress_vgd_v + abs(stress_vgs_v - stress_vgd_v)) / 2
+let stress_max_v = (stress_max_v + stress_vds_v + abs(stress_max_v - stress_vds_v)) / 2
+echo "stress_vgs_v = $&stress_vgs_v"
+echo "stress_vgd_v = $&stress_vgd_v"
+echo "stress_vds_v = $&stress_vds_v"
+echo "stress_max_v = $&stress_max_v"
+echo "stress_sequence_v = $&stress_sequence_v"
+echo "stress_channel_change_v = $&stress_channel_change_v"
+echo "stress_powerdown_track_v = $&stress_powerdown_track_v"
+.endc
+
 .end

@@ -2,32 +2,42 @@
 .subckt sar10_bootsw VIN VOUT SAMPLE VDD VSS
 
 * SAMPLE buffer
-* sn drives the gate pull-down, s frees the top device, snd clears the boost
-* capacitor's bottom plate one stage later so that it never pulls on VIN
-* before the switch and the input device have turned off.
-Xbuf1n sn SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small input load for the logic bridge
-Xbuf1p sn SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x nmos for balanced edges
-Xbuf2n s sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the top-device release
-Xbuf2p s sn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
-Xbuf3n snd s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay stage, minimum
-Xbuf3p snd s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ delay stage, 2x nmos
+* snd rises fast at the end of track but falls over a few ns at its start, so the
+* bottom plate stays at VSS while the gate charges to VDD. Left floating there,
+* the plate is pulled below VSS by the gate's charge and forward-biases junctions.
+* The buffer edges are kept near 0.3 ns on purpose. Faster ones couple 30 to 50 mV
+* onto the rail-held nodes (g, x, snd, cbb) and break the 1.95 V rule at 1.9 V.
+Xbuf1n sn SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow fall of sn, so the pull-down lets go of g gently
+Xbuf1p sn SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast rise of sn sets the sampling instant
+Xbuf2n s sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives the top-device release
+Xbuf2p s sn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x nmos
+Xbuf3n snd s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, slow release of the bottom plate
+Xbuf3p snd s VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong, clamps the bottom plate as track ends
+
+* A MIM delay capacitor keeps its value near 0 V, where a MOS gate capacitor
+* collapses and lets snd be kicked below VSS.
+Xdelay snd VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ about 290 fF, sets the release time with Xbuf3n
 
 * boost capacitor, top plate c0 on the boosted side
-Xcboost cbt cbb sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1  $ about 1 pF, ten times the gate-node load
+Xcboost cbt cbb sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF, ten times the gate-node load
 
 * recharge in hold
+* Xbotfast is kept small. It drags the still-connected gate down with the plate,
+* which keeps the cascode's Vds low, but at full width the plate falls ahead of
+* the gate and puts 1.95 V across Xin at 1.25 V input.
 Xchg VDD g cbt cbt sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ refills the charge lost each sample within the hold
-Xbot cbb snd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the bottom plate at VSS
+Xbot cbb snd VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ carries the gate's charging current at track start with under 20 mV of dip
+Xbotfast cbb sn VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ starts the plate and gate down together as hold begins
 
 * boost in track
-Xin VIN g cbb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lifts the bottom plate to VIN
-Xtop g x cbt cbt sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak on purpose, slows the gate rise
+Xin VIN g cbb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak on purpose, slows the boost above VDD
+Xtop g x cbt cbt sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate reaches VDD in a few ns, which turns the recharge device off
 Xxp x g cbt cbt sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ turns the top device off in hold
-Xxs x s cbb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ starts the top device at track start
+Xxs x s cbb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ starts the top device, small so s couples little onto x
 Xxb x g cbb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keeps the top device's gate at VIN above VDD-Vt
 
 * cascoded gate pull-down
-Xpdc g VDD pdm VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode, splits the boosted gate voltage
+Xpdc g VDD pdm VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ cascode, 3x Xpd so pdm stays up while the gate is still boosted
 Xpd pdm sn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fast turn-off keeps the sampling instant sharp
 
 * sampling switch, bulk at VSS

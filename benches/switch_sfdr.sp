@@ -1,0 +1,225 @@
+SAR10 sampling switch SFDR, both sides on their arrays
+
+Vdd vdd 0 {vdd}
+
+* bottom plates at VCM, as in track
+Vcm vcm_s 0 {vcm}
+Rcm vcm_s vcm 10
+
+* differential sine at -0.5 dBFS, fin = 31/64 x 500 kHz
+Vinp vinp_s 0 sin({vcm} 0.5665 242.1875k 0 0 0)
+Vinn vinn_s 0 sin({vcm} -0.5665 242.1875k 0 0 0)
+Rinp vinp_s vinp 50
+Rinn vinn_s vinn 50
+
+* SAMPLE from the logic: track 750 ns, hold 1250 ns, sampling instants at 2 us + k x 2 us
+Vsample sample 0 pulse(0 {vdd} 1.25u 1n 1n 749n 2u)
+
+Xswp vinp topp sample vdd 0 sar10_bootsw
+Xswn vinn topn sample vdd 0 sar10_bootsw
+Xdacp topp vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sar10_cdac
+Xdacn topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sar10_cdac
+
+.control
+save v(vdd) v(sample) v(vinp) v(vinn) v(topp) v(topn)
++ v(xswp.g) v(xswp.cbt) v(xswp.cbb) v(xswp.x) v(xswp.s) v(xswp.sn) v(xswp.snd) v(xswp.pdm)
++ v(xswn.g) v(xswn.cbt) v(xswn.cbb) v(xswn.x) v(xswn.s) v(xswn.sn) v(xswn.snd) v(xswn.pdm)
+
+* a 1 us output grid puts a point 1 us into every hold (odd microseconds)
+* The default truncation tolerance lets trapezoidal steps ring at the 1 ns SAMPLE
+* edges and reports up to 0.1 V of glitch that a 20 ps step does not show.
+option trtol=1
+tran 1u 131u 0 5n
+
+* device stress over the whole run, every pair of terminals of every MOSFET
+let stress_vgs_v = 0
+let span = abs(v(sample))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(sample)-v(vdd))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(xswp.g)-v(xswp.cbt))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(xswp.g)-v(xswp.cbb))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(xswp.x)-v(xswp.cbt))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(xswp.s)-v(xswp.cbb))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(vdd)-v(xswp.pdm))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(xswp.g)-v(topp))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(xswn.g)-v(xswn.cbt))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(xswn.g)-v(xswn.cbb))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(xswn.x)-v(xswn.cbt))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(xswn.s)-v(xswn.cbb))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(vdd)-v(xswn.pdm))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let span = abs(v(xswn.g)-v(topn))
+let peak = vecmax(span)
+let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
+let stress_vgd_v = 0
+let span = abs(v(sample)-v(xswp.sn))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswp.sn)-v(xswp.s))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswp.s)-v(xswp.snd))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswp.g)-v(vdd))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswp.snd)-v(xswp.cbb))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswp.g)-v(vinp))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswp.x)-v(xswp.g))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswp.s)-v(xswp.x))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswp.sn)-v(xswp.pdm))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(sample)-v(xswn.sn))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswn.sn)-v(xswn.s))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswn.s)-v(xswn.snd))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswn.g)-v(vdd))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswn.snd)-v(xswn.cbb))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswn.g)-v(vinn))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswn.x)-v(xswn.g))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswn.s)-v(xswn.x))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let span = abs(v(xswn.sn)-v(xswn.pdm))
+let peak = vecmax(span)
+let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
+let stress_vds_v = 0
+let span = abs(v(xswp.sn))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswp.sn)-v(vdd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswp.s))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswp.s)-v(vdd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswp.snd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswp.snd)-v(vdd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(vdd)-v(xswp.cbt))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswp.cbb))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(vinp)-v(xswp.cbb))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswp.x)-v(xswp.cbb))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswp.g)-v(xswp.pdm))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswp.pdm))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(vinp)-v(topp))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswn.sn))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswn.sn)-v(vdd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswn.s))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswn.s)-v(vdd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswn.snd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswn.snd)-v(vdd))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(vdd)-v(xswn.cbt))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswn.cbb))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(vinn)-v(xswn.cbb))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswn.x)-v(xswn.cbb))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswn.g)-v(xswn.pdm))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(xswn.pdm))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let span = abs(v(vinn)-v(topn))
+let peak = vecmax(span)
+let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
+let stress_max_v = (stress_vgs_v + stress_vgd_v + abs(stress_vgs_v - stress_vgd_v)) / 2
+let stress_max_v = (stress_max_v + stress_vds_v + abs(stress_max_v - stress_vds_v)) / 2
+echo "stress_vgs_v = $&stress_vgs_v"
+echo "stress_vgd_v = $&stress_vgd_v"
+echo "stress_vds_v = $&stress_vds_v"
+echo "stress_max_v = $&stress_max_v"
+
+* held differential top-plate voltage for sar10.switch_sfdr
+let held = v(topp) - v(topn)
+linearize held
+wrdata switch_sfdr.dat held
+.endc
+
+.end

@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix now in the design.
+
+Drivers: slow C8 step at ss_cold
+--------------------------------
+The C8 step was 173 LSB short of its final value 50 ns after the edge at ss_cold.
+The VREFP switch has only 1.2 V of source-gate drive, and with its well at VDD the
+body effect took most of that away. Its well now sits at VREFP and the two largest
+bits got wider switches.
+
+Drivers: VCM gates limit the DAC settling
+-----------------------------------------
+With the rail switches fixed, the top plate still overshot and decayed with a
+22 ns time constant. While one bit steps, every other bottom plate is held at VCM
+and the step's return charge flows through those minimum VCM gates. The VCM gates
+are now low-Vt NMOS sized with the bit (4 um for C8 down to 0.42 um), and the C8
+step settles within 0.1 mV in 30 ns at ss_cold.
+
+Switch: boost charge lost through the recharge device
+-----------------------------------------------------
+With a weak top device the gate rose slowly while the bottom plate rose, and the
+recharge PMOS returned boost charge to VDD, so the gate reached only VIN + 1.49 V
+at tt. A strong top device with a weak bottom-plate device fixed it.
+
+Switch: bottom plate floating at the start of track
+---------------------------------------------------
+The gate's charge pulled the floating bottom plate to -0.6 V, a 2.6 V stress. The
+plate is now held at VSS through a device whose release is slowed by a MOS
+capacitor.
+
+Switch: bottom plate below VSS at the start of hold
+---------------------------------------------------
+The plate fell to -0.57 V at the start of hold. A fast clamp gated by the first
+buffer stage fixed that. The same clamp acts while the top device is still on
+and pulls the gate below VSS, which left 2.07 V on the recharge device at ff_hot.
+
+Comparator: regular-Vt input pair too slow at ss_cold
+-----------------------------------------------------
+A decision took 45.8 ns at ss_cold because the regular PMOS threshold is near
+1 V at -40 C and a 0.6 V common mode barely turns the pair on. The low-Vt PMOS
+pair brought it to 2.2 ns.
+
+Comparator: decisions set by numerical error
+--------------------------------------------
+At ±1 mV the decisions came out non-monotonic, with trapezoidal ringing at the
+metastable point, because the differential signal during integration is below
+the default relative tolerance. The trim bench runs with reltol = 2e-5.
+
+Comparator: trim step too coarse
+--------------------------------
+The step was 3.2 mV at tt and 4.4 mV at ff_hot, since the integrating nodes were
+too small for a minimum MOS unit. A fixed MOS load on each node halved it.
+
+Converter bench: reset released on a clock edge
+-----------------------------------------------
+The first converter bench released RST_N at the same instant as a CLK rising
+edge, so whether that edge started the track was a race, and the schedule came
+out one cycle early. Reset is now released in the low half of CLK.
+
+Logic build: library named after nothing
+----------------------------------------
+``ngspice vlnggen`` names its library after the first source that ends in ``.v``,
+so with ``.sv`` sources it wrote a hidden ``.so`` and no ``sar10_cosim.so``. The
+Makefile links the sources in under ``.v`` names in a work folder.
+
+Logic build: a failed compile exits 0
+-------------------------------------
+``vlnggen`` returns 0 even when Verilator fails. The rule checks that the library
+exists, and ``-Wall`` makes lint warnings fatal. A missing library is silent in
+ngspice as well, which runs on with every logic output at 0, so the converter
+benches fail when DONE never toggles.
+
+Logic load: replacing a library under a running simulation
+----------------------------------------------------------
+Copying a new library over one that ngspice had loaded killed that run with a bus
+error. The rule deletes the old library and renames the new one into place.
