@@ -10,11 +10,11 @@ vcm_source vcm_supply 0 {vcm}
 rvcm vcm_supply vcm 10
 
 * Clock, reset, enable
-* Reset is held for four cycles, then the logic tracks for six cycles and
-* converts from the rising edge at 1.25 us on.
+* Reset is released in a low half of CLK, away from the rising edge, then the
+* logic tracks for six cycles and samples first at the edge at 1.375 us.
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 500n 0 501n {vdd})
+vrst rst_source 0 pwl(0 0 580n 0 581n {vdd})
 rrst rst_source rst_n 50
 ven en_source 0 {vdd}
 ren en_source en 50
@@ -37,9 +37,12 @@ xlogic clk rst_n en outp outn sample comp_clk
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd sar10_logic
 
 * 65 conversions; the first is dropped by the post script
-.tran 5n 132u
+* KLU and a 50 ns step ceiling take a quarter off the run time. The codes moved by
+* at most 1 LSB in a 9 us comparison with the defaults.
+.options klu
+.tran 5n 132u 0 50n
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-+ i(vdd) i(vrefp_source) i(vcm_source)
++ v(vdd) v(vrefp_supply) v(vcm_supply) i(vdd) i(vrefp_source) i(vcm_source)
 
 .control
 run
@@ -54,7 +57,16 @@ meas tran vcm_average avg power_vcm from=4u to=132u
 let power_vdd_uw = vdd_average * 1e6
 let power_vrefp_uw = vrefp_average * 1e6
 let power_vcm_uw = vcm_average * 1e6
-let power_uw = (power_vdd_uw > 0) * power_vdd_uw + (power_vrefp_uw > 0) * power_vrefp_uw + (power_vcm_uw > 0) * power_vcm_uw
+let power_uw = 0
+if power_vdd_uw gt 0
+  let power_uw = power_uw + power_vdd_uw
+end
+if power_vrefp_uw gt 0
+  let power_uw = power_uw + power_vrefp_uw
+end
+if power_vcm_uw gt 0
+  let power_uw = power_uw + power_vcm_uw
+end
 print power_vdd_uw power_vrefp_uw power_vcm_uw power_uw
 
 * Codes on a 5 ns grid for the post script

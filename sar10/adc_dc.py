@@ -36,7 +36,7 @@ vcm_source vcm_supply 0 {{vcm}}
 rvcm vcm_supply vcm 10
 vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n 61.5n 125n)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 500n 0 501n {{vdd}})
+vrst rst_source 0 pwl(0 0 580n 0 581n {{vdd}})
 rrst rst_source rst_n 50
 ven en_source 0 {{vdd}}
 ren en_source en 50
@@ -57,7 +57,8 @@ xlogic clk rst_n en outp outn sample comp_clk
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd sar10_logic
 
-.tran 5n {stop}n
+.options klu
+.tran 5n {stop}n 0 50n
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .control
 set num_threads=1
@@ -131,7 +132,7 @@ def narrow(low, high, levels, above):
     return edges[crossing], edges[crossing + 1]
 
 
-def converter_threshold_mv(converter, word, rounds=3):
+def converter_threshold_mv(converter, word, rounds=2):
     """Input at which the codes cross 511|512, four levels a run."""
     levels = np.array([-2.0, -0.5, 0.5, 2.0])
     above = converter.convert(levels * 1e-3, word) >= 512

@@ -1,5 +1,6 @@
 """Comparator offset trim for the tester: inputs shorted at VCM, word searched on the codes."""
 import math
+import numbers
 from dataclasses import dataclass
 
 CODES = 1024
@@ -38,7 +39,7 @@ def balance(codes, minimum=MINIMUM_READS):
         raise TrimError(f"the reader returned {len(values)} codes, at least {minimum} needed")
     upper = lower = 0
     for value in values:
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
             raise TrimError(f"code {value!r} is not a number")
         if math.isnan(value) or value != int(value) or not 0 <= value < CODES:
             raise TrimError(f"code {value!r} is not a code from 0 to {CODES - 1}")

@@ -65,6 +65,10 @@ def test_empty_or_garbled_reads_fail(codes):
         trim.search(lambda word: codes)
 
 
+def test_numpy_codes_are_read():
+    assert trim.balance(np.array([511, 512, 512, 513])) == 0.5
+
+
 def test_short_read_fails():
     with pytest.raises(trim.TrimError, match="at least 16"):
         trim.search(lambda word: [511] * 8, minimum=16)
