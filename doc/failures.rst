@@ -76,3 +76,49 @@ Logic load: replacing a library under a running simulation
 ----------------------------------------------------------
 Copying a new library over one that ngspice had loaded killed that run with a bus
 error. The rule deletes the old library and renames the new one into place.
+
+Comparator trim bench: memory at a short reset
+----------------------------------------------
+With a 30 ns cycle (15 ns reset) and minimum reset switches, one ss_cold sample
+gave decisions that did not rise with the input at word -31, where the trim bank
+loads the integrating nodes most. The reset switches are now twice minimum and the
+bench resets for 40 ns of a 60 ns cycle.
+
+Comparator trim bench: solver tolerance
+---------------------------------------
+With reltol = 1e-4 the decisions at ±1 mV came out in the wrong order at tt, so the
+bench keeps reltol = 2e-5. The converter benches run at the default tolerance,
+so their last decisions may carry solver error at the level of a fraction of an
+LSB (a 9 us run with other solver settings moved two of four codes by 1 LSB).
+
+Comparator trim bench: disagreeing decisions near the threshold
+---------------------------------------------------------------
+In the first run of all 60 samples, 8 runs stopped because two decisions a few
+tens of uV apart disagreed near the threshold. The bench now takes the middle of
+the region where 0s and 1s interleave and prints its width as
+``decision_spread_mv``. It still fails where that width exceeds 0.25 mV. The
+widths in the 8 runs were 0.02 to 0.10 mV.
+
+Comparator trim bench: offset span at ff_hot
+--------------------------------------------
+At ff_hot the trim step is about 2.7 mV, so word -31 sits about 84 mV below a
+sample's own offset. One sample's threshold at word -31 fell at -103 mV, outside
+the ±100 mV search span. The span is now ±160 mV.
+
+Switch: cascode stress at ss_cold
+---------------------------------
+The reworked switch keeps every device within 1.95 V at tt and ff_hot, but the
+cascode of the gate pull-down reaches 1.964 V at ss_cold for 1.25 V input at the
+start of hold, where the lower device pulls its source down faster than the slow
+cascode discharges the boosted gate. A weaker lower device (2 um, then 1 um in
+place of 4 um) brought ss_cold to 1.934 V but raised tt to 2.006 V and ff_hot to
+2.047 V (2.15 and 2.19 V with 1 um), so the 4 um device was kept and the row
+stays open.
+
+Switch: power-down during track
+-------------------------------
+When VDD falls while SAMPLE is high, the boosted gate stays near VIN + VDD while
+the pull-down and recharge devices see 0 V, which puts 2.74 to 2.86 V across thin
+oxide. Two reworks of the cell did not remove it. The macro's reset holds SAMPLE
+low, so the datasheet requires RST_N or EN low before VDD falls, and the case
+stays an open row.

@@ -142,7 +142,7 @@ def converter_threshold_mv(converter, word, rounds=2):
     for _ in range(rounds - 1):
         levels = np.linspace(low, high, 6)[1:-1]
         low, high = narrow(low, high, levels, converter.convert(levels * 1e-3, word) >= 512)
-    return 0.5 * (low + high)
+    return 0.5 * (low + high), 0.5 * (high - low)
 
 
 def main():
@@ -157,8 +157,9 @@ def main():
     print(f"trim_word = {result.word}")
     print(f"trim_balance = {result.balance:.3f}")
     print(f"trim_reads = {result.reads}")
-    residual = converter_threshold_mv(converter, result.word)
+    residual, resolution = converter_threshold_mv(converter, result.word)
     print(f"residual_mv = {residual:.3f}")
+    print(f"residual_resolution_mv = {resolution:.3f}")
 
     # First conversion after reset, then eight DC inputs
     inputs = [RESET_CHECK_INPUT_V, RESET_CHECK_INPUT_V] + list(DC_INPUTS_V)

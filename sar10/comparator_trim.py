@@ -15,12 +15,13 @@ COMPARE = 20e-9
 EDGE = 1e-9
 START = 20e-9
 TOP_PLATE_UNITS = 512
-SPAN = 100e-3
+SPAN = 160e-3
 RESOLUTION = 0.05e-3
 LEVELS = 15
 REPORTED_WORDS = {"m31": -31, "m1": -1, "0": 0, "p1": 1, "p31": 31}
 SURVEY_WORDS = (-31, 0, 31)
 SURVEY_RESOLUTION = 1e-3
+MAX_SPREAD = 0.25e-3
 
 # The transient has no noise, so every decision at one input is the same. The reader
 # applies fixed inputs in place of the tester's noise, which grades the balance so that
@@ -43,6 +44,7 @@ class Bench:
         self.runs = 0
         self.decisions = {}
         self.line = None
+        self.spread = 0.0
 
     def deck(self, tests):
         """One transient with one decision a clock cycle, a warm-up cycle first."""
@@ -178,15 +180,26 @@ class Bench:
         self.line = (middles[0], slope)
 
     def bracket(self, word, low, high):
-        """Bracket of the threshold of a word from the decisions simulated so far."""
-        for (trial, level), decision in self.decisions.items():
-            if trial != word:
-                continue
-            if decision and level < high:
-                high = level
-            elif not decision and level > low:
-                low = level
-        return [low, high]
+        """Bracket of the threshold of a word from the decisions simulated so far.
+
+        Decisions a few tens of uV apart near the threshold can disagree (a small memory
+        of the last decision, and the solver's own error). Where 0s and 1s interleave we
+        take the middle of that region and keep its width as the decision spread.
+        """
+        tried = [(level, decision) for (trial, level), decision in self.decisions.items()
+                 if trial == word and low < level < high]
+        top_zero = max((level for level, decision in tried if not decision), default=low)
+        bottom_one = min((level for level, decision in tried if decision), default=high)
+        if top_zero < bottom_one:
+            return [top_zero, bottom_one]
+        spread = top_zero - bottom_one
+        if spread > MAX_SPREAD:
+            raise SimulationError(
+                f"decisions at word {word} disagree over {spread * 1e3:.3f} mV, "
+                f"more than {MAX_SPREAD * 1e3:.2f} mV")
+        self.spread = max(self.spread, spread)
+        middle = (top_zero + bottom_one) / 2
+        return [middle, middle]
 
     def narrow(self, brackets, resolution, levels=LEVELS):
         """Narrow brackets of several words at once, each by levels + 1 a run."""
@@ -199,13 +212,7 @@ class Bench:
                     tests += [(word, low + step * (index + 1)) for index in range(levels)]
             self.decide(tests)
             for word, (low, high) in brackets.items():
-                row = [decision for (trial, level), decision in sorted(self.decisions.items())
-                       if trial == word and low < level < high]
-                if row != sorted(row):
-                    raise SimulationError(f"decisions at word {word} are not monotonic: {row}")
                 brackets[word] = self.bracket(word, low, high)
-                if brackets[word][0] >= brackets[word][1]:
-                    raise SimulationError(f"decisions at word {word} are not monotonic")
         return brackets
 
     def offsets(self, words, span=SPAN, resolution=RESOLUTION):
@@ -233,6 +240,7 @@ def main():
         print(f"vos_word_{name}_mv = {offsets[word] * 1e3:.4f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"trim_range_mv = {min(offsets[31] - offsets[0], offsets[0] - offsets[-31]) * 1e3:.4f}")
+    print(f"decision_spread_mv = {bench.spread * 1e3:.4f}")
     print(f"ngspice_runs = {bench.runs}")
 
 
