@@ -71,7 +71,9 @@ stands in ``signoff/pending`` until it has one.
      - The trim units are minimum MOS capacitors of about 0.2 to 0.6 fF, with a
        step of 0.85 to 1.5 mV and a range of at least ±26 mV.
      - ``comparator_trim`` prints the offset at words -31, -1, 0, +1 and +31 for
-       every corner and sample.
+       every corner and sample. The trimmed offset meets its limit, but the step
+       is 1.6 to 2.7 mV at tt and ff_hot and the range at ss_cold is 24 mV, so the
+       window is still open (datasheet, Results).
    * - R7
      - At 1.9 V and 1.2 V input the boosted gate reaches about 2.9 V, so gate to
        bulk overstresses whatever is done, and a power-down in track left 2.9 V

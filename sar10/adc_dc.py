@@ -166,7 +166,7 @@ def main():
     codes = converter.convert(inputs, result.word)
     print(f"first_conversion_diff_lsb = {int(codes[0]) - int(codes[1])}")
     linearity = measure.endpoint_linearity(DC_INPUTS_V, codes[2:])
-    for volts, code, error in zip(DC_INPUTS_V, codes[2:], linearity.inl_lsb):
+    for volts, code in zip(DC_INPUTS_V, codes[2:]):
         print(f"dc_code_{'m' if volts < 0 else 'p'}{abs(volts) * 1000:04.0f}mv = {code}")
     print(f"inl_max_lsb = {linearity.inl_max_lsb:.3f}")
     print(f"gain_error_pct = {linearity.gain_error_pct:.3f}")

@@ -17,7 +17,46 @@ The analog core is a hand-written SPICE netlist on the PDK's devices. The SAR lo
 
 ## Results
 
-RESULTS_TABLE
+Figures from `make check` on a clean clone of commit 1601913 (2026-12-20), every one from a transistor-level simulation of the schematic in ngspice with the logic in the loop where the converter runs. The DAC array is not drawn yet, so nothing here is from an extracted layout, and no figure comes from the model, which is not built yet. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| conversion_sndr, 64 conversions, -0.5 dBFS near-Nyquist sine | ≥ 56 dB | 58.58 dB | | | met |
+| analog_power (VDD + VREFP + VCM) | ≤ 200 uW | 5.34 uW | | | met |
+| dc_linearity, eight DC inputs, endpoint fit | ≤ 2 LSB | 0.43 | 0.43 | 0.86 | met on the schematic array |
+| gain_error (reported) | | 1.25% | 1.05% | 1.36% | |
+| offset_error (reported) | | 0 LSB | 0 LSB | 0.5 LSB | |
+| trimmed_offset, 20 samples a corner | ≤ 1.5 mV | 0.87 mV | 0.61 mV | 1.38 mV | met (worst sample) |
+| untrimmed_offset, sigma (reported) | | 8.0 mV | 8.9 mV | 7.7 mV | |
+| decision_time, 0.5 mV overdrive | ≤ 20 ns | 2.60 ns | 5.74 ns | 1.75 ns | met |
+| switch_sfdr, switch loaded by the array | ≥ 68 dB | 104.4 dB | 106.6 dB | 92.9 dB | met |
+| switch_startup | ≤ 2 cycles | 0.42 | 0.42 | 0.41 | met |
+| model_agreement, model_sndr, yield_agreement | | | | | model not built |
+| logic_failures, logic_reset, logic slack and routing | | | | | logic bench and flow not built |
+
+The project adds rows for the sampling switch's device stress (largest \|Vgs\|, \|Vgd\| or \|Vds\| of any 1.8 V device):
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| switch_stress, power-up, reset, EN, power-down in reset | ≤ 1.95 V | 1.851 V | 1.964 V | 1.919 V | open at ss_cold |
+| switch_channel_change_stress, 0 to 1.2 V during hold | ≤ 1.95 V | 1.819 V | 1.924 V | 1.919 V | met |
+| switch_powerdown_track_stress, VDD falls with SAMPLE high | ≤ 1.95 V | 2.863 V | 2.797 V | 2.739 V | open, see the datasheet's rules |
+| switch_stress_sine | ≤ 1.95 V | 1.835 V | 1.888 V | 1.927 V | met |
+
+Every open item, with its reason, is in `signoff/pending`. The planted switch fault (`tests/faults/bootstrap_bottom_plate_vss.patch`) is caught by `switch_sfdr`.
+
+The same run took 53 minutes on 8 cores (the sign-off itself 3,157 s), with 259 CPU-minutes in all. `make signoff` prints the bench times from the run folders:
+
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| adc_sine | 1 | 1,827 s | 1,827 s |
+| adc_dc | 3 | 1,004 s | 2,835 s |
+| comparator_trim | 60 | 211 s | 10,734 s |
+| comparator_delay | 3 | 24 s | 71 s |
+| switch_startup | 3 | 40 s | 103 s |
+| switch_sfdr | 3 | 12 s | 32 s |
+
+The comparator trim runs are two thirds of the CPU time. On a 2-core machine the whole run would take close to the two hours that CI allows, so that bench's run time is the first to cut.
 
 ## Running it
 
