@@ -2,6 +2,12 @@ Design failures
 ===============
 
 Each failure met while designing, with its cause and the fix now in the design.
+Every figure here comes from a schematic simulation made while designing. The
+drivers' figures come from a step bench of one array with its drivers at ss_cold
+that was not kept. The switch's and the comparator's come from ``signoff sim``
+runs of their own benches at the corners named. The trim bench's come from the
+clean-clone run of commit ab7e0ae and from reruns of its run folders with the
+changed bench, and the converter bench's from a 9 us run of ``adc_sine``.
 
 Drivers: slow C8 step at ss_cold
 --------------------------------
