@@ -6,9 +6,10 @@ Vdd vdd 0 {vdd}
 Vcm vcm_s 0 {vcm}
 Rcm vcm_s vcm 10
 
-* differential sine at -0.5 dBFS, fin = 31/64 x 500 kHz
-Vinp vinp_s 0 sin({vcm} 0.5665 242.1875k 0 0 0)
-Vinn vinn_s 0 sin({vcm} -0.5665 242.1875k 0 0 0)
+* differential sine at full scale, 1.2 V peak, fin = 31/64 x 500 kHz
+* The switch has no coded range, so it runs at full scale, not at the converter's -0.5 dBFS.
+Vinp vinp_s 0 sin({vcm} 0.6 242.1875k 0 0 0)
+Vinn vinn_s 0 sin({vcm} -0.6 242.1875k 0 0 0)
 Rinp vinp_s vinp 50
 Rinn vinn_s vinn 50
 

@@ -146,9 +146,10 @@ whole converter on transistors with the SAR logic in the loop.
    * - Comparator decision, 0.5 mV overdrive
      - 2.60 / 5.74 / 1.75 ns
      - ``comparator_delay``, tt / ss_cold / ff_hot
-   * - Sampling switch SFDR, loaded by the array
-     - 104.4 / 106.6 / 92.9 dB
-     - ``switch_sfdr``, tt / ss_cold / ff_hot
+   * - Sampling switch SFDR, full-scale sine, loaded by the array
+     - 106.3 / 106.7 / 89.2 dB
+     - ``switch_sfdr``, tt / ss_cold / ff_hot, ``signoff sim`` on the commit
+       after 83eb671
    * - Boost start-up from an empty capacitor
      - 0.42 clock cycles
      - ``switch_startup``, worst corner

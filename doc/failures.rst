@@ -128,3 +128,10 @@ the pull-down and recharge devices see 0 V, which puts 2.74 to 2.86 V across thi
 oxide. Two reworks of the cell did not remove it. The macro's reset holds SAMPLE
 low, so the datasheet requires RST_N or EN low before VDD falls, and the case
 stays an open row.
+
+Switch bench: input below full scale
+------------------------------------
+The switch bench first drove the converter's -0.5 dBFS level, but the switch has no
+coded range and the specification asks for a full-scale sine there. It now
+drives 1.2 V differential peak. The figures at full scale are 106.3 / 106.7 /
+89.2 dB and at most 1.927 V of stress (``signoff sim`` at the three corners).

@@ -29,7 +29,7 @@ Figures from `make check` on a clean clone of commit 1601913 (2026-12-20), every
 | trimmed_offset, 20 samples a corner | ≤ 1.5 mV | 0.87 mV | 0.61 mV | 1.38 mV | met (worst sample) |
 | untrimmed_offset, sigma (reported) | | 8.0 mV | 8.9 mV | 7.7 mV | |
 | decision_time, 0.5 mV overdrive | ≤ 20 ns | 2.60 ns | 5.74 ns | 1.75 ns | met |
-| switch_sfdr, switch loaded by the array | ≥ 68 dB | 104.4 dB | 106.6 dB | 92.9 dB | met |
+| switch_sfdr, full-scale sine, switch loaded by the array (1) | ≥ 68 dB | 106.3 dB | 106.7 dB | 89.2 dB | met |
 | switch_startup | ≤ 2 cycles | 0.42 | 0.42 | 0.41 | met |
 | model_agreement, model_sndr, yield_agreement | | | | | model not built |
 | logic_failures, logic_reset, logic slack and routing | | | | | logic bench and flow not built |
@@ -41,7 +41,9 @@ The project adds rows for the sampling switch's device stress (largest \|Vgs\|, 
 | switch_stress, power-up, reset, EN, power-down in reset | ≤ 1.95 V | 1.851 V | 1.964 V | 1.919 V | open at ss_cold |
 | switch_channel_change_stress, 0 to 1.2 V during hold | ≤ 1.95 V | 1.819 V | 1.924 V | 1.919 V | met |
 | switch_powerdown_track_stress, VDD falls with SAMPLE high | ≤ 1.95 V | 2.863 V | 2.797 V | 2.739 V | open, see the datasheet's rules |
-| switch_stress_sine | ≤ 1.95 V | 1.835 V | 1.888 V | 1.927 V | met |
+| switch_stress_sine, full-scale sine (1) | ≤ 1.95 V | 1.834 V | 1.916 V | 1.927 V | met |
+
+(1) From `signoff sim signoff/sar10.toml switch_sfdr --corner tt,ss_cold,ff_hot` on the commit after 83eb671, which raised the bench's input from -0.5 dBFS to full scale. The same run on a copy with the planted fault gave 22 to 45 dB.
 
 Every open item, with its reason, is in `signoff/pending`. The planted switch fault (`tests/faults/bootstrap_bottom_plate_vss.patch`) is caught by `switch_sfdr`.
 
