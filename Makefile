@@ -4,7 +4,7 @@ RTL := rtl/sar10_logic.sv rtl/sar10_cosim.sv
 COSIM := build/rtl/sar10_cosim.so
 COSIM_WORK := build/rtl/work
 
-.PHONY: all cosim clean test check signoff sine
+.PHONY: all cosim clean test check signoff sine layout first-look trim-scan
 
 all: cosim
 
@@ -34,19 +34,63 @@ clean:
 test: cosim
 	python3 -m pytest -q tests
 
-# Sign-off, whole, then the list of what is still open. The run's time and each
-# bench's time go to build/signoff-times.txt.
-signoff: cosim
+# Sign-off of both configurations, whole, then the list of what is still open.
+# It prints the runs' wall and CPU time and each bench's time.
+signoff: cosim layout
 	@start=$$(date +%s); status=0; \
+	signoff run signoff/sar10_cdac.toml || status=$$?; \
 	signoff run signoff/sar10.toml || status=$$?; \
-	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
+	echo "signoff runs took $$(( $$(date +%s) - start )) s; CPU time of the runs (user, system):"; \
+	times | tail -1; \
 	python3 -m sar10.run_times build/signoff/sar10/report.json || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
 check: test signoff
 
+# Four DC inputs through the whole converter at tt, a few minutes on one core
+first-look: cosim
+	python3 -m sar10.first_look
+
 # The whole converter at the typical corner: 64 codes of a near-Nyquist sine and its figures
-sine: cosim
+sine: cosim layout
 	signoff sim signoff/sar10.toml adc_sine --corner tt
 	@echo "codes:"; tr '\n' ' ' < build/signoff/sar10.sim.adc_sine/spec/adc_sine/tt/adc_sine_record.txt; echo
+
+# The DAC array drawn by Magic into build/layout. Magic's batch mode exits 0
+# after a script error, so its log is searched and the GDS must be new.
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -f build/layout/sar10_cdac.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar10_cdac.tcl < /dev/null \
+		> build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@if grep -i "error" build/layout/magic.log; then exit 1; fi
+	@test -s build/layout/sar10_cdac.gds || { echo "Magic wrote no layout"; exit 1; }
+
+# Every adjacent step of the trim on the nominal comparator at the three corners,
+# not part of CI. Thresholds go to build/trim_scan/CORNER.csv, the summary to
+# build/trim_scan/summary.txt.
+TRIM_SCAN_JOBS ?= 3
+trim-scan:
+	mkdir -p build/trim_scan
+	SAR10_TRIM_SCAN=build/trim_scan signoff sim signoff/sar10.toml comparator_trim_dac \
+		--corner tt,ss_cold,ff_hot -j $(TRIM_SCAN_JOBS) --out build/trim_scan/runs
+	python3 -m sar10.comparator_trim_dac --summary build/trim_scan/tt.csv build/trim_scan/ss_cold.csv \
+		build/trim_scan/ff_hot.csv | tee build/trim_scan/summary.txt
+
+# Block benches at the crossings of the supply and temperature ranges, the
+# one-pass trim drift and the 1 ms EN-low run. Not part of check. The summary,
+# every printed figure and the bench times go to build/crossings.
+.PHONY: crossings
+CROSSINGS_JOBS ?= 2
+
+crossings: layout
+	@mkdir -p build/crossings; start=$$(date +%s); \
+	signoff run -j $(CROSSINGS_JOBS) crossings/sar10_crossings.toml > build/crossings/signoff.log 2>&1; \
+	status=$$?; cat build/crossings/signoff.log; \
+	PYTHONPATH=. python3 crossings/summary.py build/signoff/sar10_crossings \
+		$$(( $$(date +%s) - start )) build/crossings || status=1; \
+	exit $$status

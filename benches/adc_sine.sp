@@ -1,4 +1,4 @@
-* SAR10 whole converter, 64 coherent conversions of a near-Nyquist sine at -0.5 dBFS
+* SAR10 whole converter, 20 conversions of a near-Nyquist sine at -0.5 dBFS
 .include $ROOT/cells/sar10_core.spice
 .include $ROOT/benches/sar10_logic.spice
 
@@ -20,56 +20,52 @@ ven en_source 0 {vdd}
 ren en_source en 50
 
 * Input
-* 31 periods in 64 conversions of 2 us, 1.133 V differential peak.
+* 31 periods in 64 conversions of 2 us, 1.133 V differential peak. The bench
+* script runs the record in four parts side by side, and sets the phase so that
+* each part samples the sine where its share of the record does.
 .param amplitude = 0.5665
 .param frequency = {31 / 64 * 500k}
-vinp vinp_source 0 sin({vcm} {amplitude} {frequency} 0 0 0)
+.param phase = 0
+vinp vinp_source 0 sin({vcm} {amplitude} {frequency} 0 0 {phase})
 rinp vinp_source vinp 50
-vinn vinn_source 0 sin({vcm} {-amplitude} {frequency} 0 0 0)
+vinn vinn_source 0 sin({vcm} {-amplitude} {frequency} 0 0 {phase})
 rinn vinn_source vinn 50
 
 * Converter
 xcore vinp vinn vrefp vcm vdd 0 sample comp_clk
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ 0 0 0 0 0 0 outp outn sar10_core
++ 0 0 0 0 0 0 0 0 outp outn sar10_core
 xlogic clk rst_n en outp outn sample comp_clk
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd sar10_logic
 
-* 65 conversions; the first is dropped by the post script
-* KLU and a 50 ns step ceiling take a quarter off the run time. The codes moved by
-* at most 1 LSB in a 9 us comparison with the defaults.
-.options klu
-.tran 5n 132u 0 50n
+* 20 conversions. The bench script drops the first four, in which the switch's
+* boost capacitor and the references still recover from reset and move codes
+* near a threshold by up to 2 LSB.
+* KLU, device bypass and a 50 ns step ceiling take a third off the run time and
+* leave the codes as they were with the defaults.
+.options klu bypass=1
+.tran 5n 42u 0 50n
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(vdd) v(vrefp_supply) v(vcm_supply) i(vdd) i(vrefp_source) i(vcm_source)
 
 .control
+set num_threads=1
 run
 
-* Power over the last 64 conversions, each source counted only if it delivers
+* Power over the last 16 conversions, each source counted only if it delivers
 let power_vdd = -v(vdd) * i(vdd)
 let power_vrefp = -v(vrefp_supply) * i(vrefp_source)
 let power_vcm = -v(vcm_supply) * i(vcm_source)
-meas tran vdd_average avg power_vdd from=4u to=132u
-meas tran vrefp_average avg power_vrefp from=4u to=132u
-meas tran vcm_average avg power_vcm from=4u to=132u
+meas tran vdd_average avg power_vdd from=10u to=42u
+meas tran vrefp_average avg power_vrefp from=10u to=42u
+meas tran vcm_average avg power_vcm from=10u to=42u
 let power_vdd_uw = vdd_average * 1e6
 let power_vrefp_uw = vrefp_average * 1e6
 let power_vcm_uw = vcm_average * 1e6
-let power_uw = 0
-if power_vdd_uw gt 0
-  let power_uw = power_uw + power_vdd_uw
-end
-if power_vrefp_uw gt 0
-  let power_uw = power_uw + power_vrefp_uw
-end
-if power_vcm_uw gt 0
-  let power_uw = power_uw + power_vcm_uw
-end
-print power_vdd_uw power_vrefp_uw power_vcm_uw power_uw
+print power_vdd_uw power_vrefp_uw power_vcm_uw
 
-* Codes on a 5 ns grid for the post script
+* Codes on a 5 ns grid for the bench script
 linearize v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 wrdata adc_sine_codes.txt v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .endc

@@ -24,7 +24,7 @@ XCN INN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512
 VCLK CLKS 0 PULSE(0 {vdd} 110n 1n 1n 61.5n 125n)
 RCLK CLKS CLK 50
 
-XDUT INP INN CLK OUTP OUTN 0 0 0 0 0 0 VDD 0 sar10_comp
+XDUT INP INN CLK OUTP OUTN 0 0 0 0 0 0 0 0 VDD 0 sar10_comp
 
 * logic input loads
 XLPP LOADP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

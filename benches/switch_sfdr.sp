@@ -32,190 +32,10 @@ save v(vdd) v(sample) v(vinp) v(vinn) v(topp) v(topn)
 option trtol=1
 tran 1u 131u 0 5n
 
-* device stress over the whole run, every pair of terminals of every MOSFET
-let stress_vgs_v = 0
-let span = abs(v(sample))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(sample)-v(vdd))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(xswp.g)-v(xswp.cbt))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(xswp.g)-v(xswp.cbb))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(xswp.x)-v(xswp.cbt))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(xswp.s)-v(xswp.cbb))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(vdd)-v(xswp.pdm))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(xswp.g)-v(topp))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(xswn.g)-v(xswn.cbt))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(xswn.g)-v(xswn.cbb))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(xswn.x)-v(xswn.cbt))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(xswn.s)-v(xswn.cbb))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(vdd)-v(xswn.pdm))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let span = abs(v(xswn.g)-v(topn))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let stress_vgd_v = 0
-let span = abs(v(sample)-v(xswp.sn))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswp.sn)-v(xswp.s))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswp.s)-v(xswp.snd))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswp.g)-v(vdd))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswp.snd)-v(xswp.cbb))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswp.g)-v(vinp))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswp.x)-v(xswp.g))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswp.s)-v(xswp.x))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswp.sn)-v(xswp.pdm))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(sample)-v(xswn.sn))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswn.sn)-v(xswn.s))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswn.s)-v(xswn.snd))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswn.g)-v(vdd))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswn.snd)-v(xswn.cbb))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswn.g)-v(vinn))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswn.x)-v(xswn.g))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswn.s)-v(xswn.x))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let span = abs(v(xswn.sn)-v(xswn.pdm))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let stress_vds_v = 0
-let span = abs(v(xswp.sn))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswp.sn)-v(vdd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswp.s))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswp.s)-v(vdd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswp.snd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswp.snd)-v(vdd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(vdd)-v(xswp.cbt))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswp.cbb))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(vinp)-v(xswp.cbb))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswp.x)-v(xswp.cbb))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswp.g)-v(xswp.pdm))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswp.pdm))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(vinp)-v(topp))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswn.sn))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswn.sn)-v(vdd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswn.s))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswn.s)-v(vdd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswn.snd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswn.snd)-v(vdd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(vdd)-v(xswn.cbt))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswn.cbb))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(vinn)-v(xswn.cbb))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswn.x)-v(xswn.cbb))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswn.g)-v(xswn.pdm))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(xswn.pdm))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let span = abs(v(vinn)-v(topn))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let stress_max_v = (stress_vgs_v + stress_vgd_v + abs(stress_vgs_v - stress_vgd_v)) / 2
-let stress_max_v = (stress_max_v + stress_vds_v + abs(stress_max_v - stress_vds_v)) / 2
-echo "stress_vgs_v = $&stress_vgs_v"
-echo "stress_vgd_v = $&stress_vgd_v"
-echo "stress_vds_v = $&stress_vds_v"
-echo "stress_max_v = $&stress_max_v"
+* node voltages for sar10.stress, which takes every MOSFET from the cell
+write switch_sfdr_nodes.raw v(vdd) v(sample) v(vinp) v(vinn) v(topp) v(topn)
++ v(xswp.g) v(xswp.cbt) v(xswp.cbb) v(xswp.x) v(xswp.s) v(xswp.sn) v(xswp.snd) v(xswp.pdm)
++ v(xswn.g) v(xswn.cbt) v(xswn.cbb) v(xswn.x) v(xswn.s) v(xswn.sn) v(xswn.snd) v(xswn.pdm)
 
 * held differential top-plate voltage for sar10.switch_sfdr
 let held = v(topp) - v(topn)

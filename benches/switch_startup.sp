@@ -56,298 +56,16 @@ meas tran late_drive_v find drive at=15.74u
 let step_error = v(top) - v(vin)
 meas tran step_error_v find step_error at=8.74u
 
-* device stress, every pair of terminals of every MOSFET
-* The sequence covers power-up, reset, EN, the channel change and the power-down
-* in hold. The channel change runs from the step in hold to the end of the next
-* track phase.
-let sequence = time lt 21.5u
-let channel_change = (time ge 7.2u) and (time le 8.76u)
-let powerdown_track = time ge 21.5u
-let stress_sequence_v = 0
-let stress_channel_change_v = 0
-let stress_powerdown_track_v = 0
-let stress_vgs_v = 0
-let span = abs(v(sample))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(sample)-v(vdd))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.g)-v(xsw.cbt))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.g)-v(xsw.cbb))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.x)-v(xsw.cbt))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.s)-v(xsw.cbb))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(vdd)-v(xsw.pdm))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.g)-v(top))
-let peak = vecmax(span)
-let stress_vgs_v = (stress_vgs_v + peak + abs(stress_vgs_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let stress_vgd_v = 0
-let span = abs(v(sample)-v(xsw.sn))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.sn)-v(xsw.s))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.s)-v(xsw.snd))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.g)-v(vdd))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.snd)-v(xsw.cbb))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.g)-v(vin))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.x)-v(xsw.g))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.s)-v(xsw.x))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.sn)-v(xsw.pdm))
-let peak = vecmax(span)
-let stress_vgd_v = (stress_vgd_v + peak + abs(stress_vgd_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let stress_vds_v = 0
-let span = abs(v(xsw.sn))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.sn)-v(vdd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.s))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.s)-v(vdd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.snd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.snd)-v(vdd))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(vdd)-v(xsw.cbt))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.cbb))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(vin)-v(xsw.cbb))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.x)-v(xsw.cbb))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.g)-v(xsw.pdm))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(xsw.pdm))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let span = abs(v(vin)-v(top))
-let peak = vecmax(span)
-let stress_vds_v = (stress_vds_v + peak + abs(stress_vds_v - peak)) / 2
-let peak = vecmax(span * sequence)
-let stress_sequence_v = (stress_sequence_v + peak + abs(stress_sequence_v - peak)) / 2
-let peak = vecmax(span * channel_change)
-let stress_channel_change_v = (stress_channel_change_v + peak + abs(stress_channel_change_v - peak)) / 2
-let peak = vecmax(span * powerdown_track)
-let stress_powerdown_track_v = (stress_powerdown_track_v + peak + abs(stress_powerdown_track_v - peak)) / 2
-let stress_max_v = (stress_vgs_v + stress_vgd_v + abs(stress_vgs_v - stress_vgd_v)) / 2
-let stress_max_v = (stress_max_v + stress_vds_v + abs(stress_max_v - stress_vds_v)) / 2
-echo "stress_vgs_v = $&stress_vgs_v"
-echo "stress_vgd_v = $&stress_vgd_v"
-echo "stress_vds_v = $&stress_vds_v"
-echo "stress_max_v = $&stress_max_v"
-echo "stress_sequence_v = $&stress_sequence_v"
-echo "stress_channel_change_v = $&stress_channel_change_v"
-echo "stress_powerdown_track_v = $&stress_powerdown_track_v"
+* node voltages for sar10.stress, which takes every MOSFET from the cell
+* Each window_ mask below gives one figure, stress_<name>_v. The sequence covers
+* power-up, reset, EN, the channel change and the power-down in hold. The channel
+* change runs from the step in hold to the end of the next track phase.
+let window_sequence = time lt 21.5u
+let window_channel_change = (time ge 7.2u) and (time le 8.76u)
+let window_powerdown_track = time ge 21.5u
+write switch_startup_nodes.raw v(vdd) v(sample) v(vin) v(top) v(xsw.g) v(xsw.cbt) v(xsw.cbb)
++ v(xsw.x) v(xsw.s) v(xsw.sn) v(xsw.snd) v(xsw.pdm)
++ window_sequence window_channel_change window_powerdown_track
 .endc
 
 .end

@@ -16,7 +16,7 @@ xc0 TOP B0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1        $ 1 unit, LSB st
 xcd TOP BD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1        $ 1 unit at VCM, makes Ctot 512 units
 
 * Dummy ring
-* Both plates tie to VSS. The count follows a 32 x 16 core with one ring of
-* units around it; it changes when the array is drawn.
+* Both plates tie to VSS. The drawn array has a 32 x 16 core with one ring of
+* units around it.
 xdummy VSS VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=100 mult=100  $ edge units for etch matching
 .ends sar10_cdac

@@ -5,13 +5,14 @@ SAR10 is a 10-bit, 500 kS/s differential SAR ADC hard macro in SKY130. It sample
 with a bootstrapped switch onto the top plates of a binary MIM array, resolves
 ten bits with a PMOS-input StrongARM comparator, and moves one capacitor a side
 after each decision from VCM to VREFP or to ground (merged-capacitor switching).
-The comparator offset is trimmed once in production through a signed word on
-pins.
+The comparator offset is trimmed once in production through a signed eight-bit
+word on pins.
 
-Every figure below comes from a transistor-level simulation of the schematic in
-ngspice with the PDK's models, and names the run that made it. The DAC array is
-not drawn yet, so no figure is from an extracted layout, and the top-plate and
-bus wiring are estimates.
+Every figure below names the run that made it and says what was simulated. The
+DAC array is drawn, and every converter figure comes from the extracted array
+with the switch, drivers and comparator as schematics and estimated wiring
+outside the array. The block figures are from the schematics. No figure comes
+from the model, which is not built yet.
 
 Pins
 ----
@@ -47,9 +48,11 @@ Pins
    * - EN
      - in
      - Enable, sampled at the CLK rising edge
-   * - TRIM[5:0]
+   * - TRIM[7:0]
      - in
-     - Comparator trim word, sign and magnitude (TRIM5 set for a negative word)
+     - Comparator trim word, sign and magnitude: TRIM7 set for a negative word,
+       TRIM6..TRIM0 the magnitude (words -127 to +127). A positive word raises
+       the comparator's threshold.
    * - DOUT[9:0]
      - out
      - Code, offset binary (0 at negative full scale)
@@ -73,107 +76,72 @@ SAMPLE rises. The inputs are then tracked for 750 ns.
 
 After RST_N is released with EN high, or when EN rises, the converter tracks for
 six cycles before its first sampling instant, so the first DONE already carries
-a valid code. In reset and while EN is low the switch is off and its boost
-capacitor is kept charged.
+a code. In reset and while EN is low the switch is off and its boost capacitor
+is kept charged.
+
+The top-plate parasitic (the drawn array's own 139 fF a side, the switch, the
+comparator input and the wiring) attenuates every DAC step, so the coded range
+is narrower than ±VREFP: about ±1.157 V at tt and ±1.150 V at ff_hot
+(``full_scale_v`` of ``adc_dc``). An input beyond it reads 0 or 1023.
 
 Rules of use
 ------------
 
 An input multiplexer must change channel only while SAMPLE is low. A change while
-the switch tracks lifts the boosted gate with the input at once while the 4.7 pF
-top plate lags, which overstresses the switch at the fast corner. A full-range
-change made during hold is simulated in ``switch_startup`` and stays within the
-1.95 V stress limit.
+the switch tracks lifts the boosted gate with the input at once while the 5 pF
+top plate lags. A full-range change made during hold is simulated in
+``switch_startup`` and stays within the 1.95 V stress limit.
 
-VDD must not fall while SAMPLE is high. Hold RST_N or EN low before the supply is
-removed, which turns the switch off. A power-down during track leaves the boosted
-gate near VIN + VDD and puts about 2.8 V across thin oxide (``switch_startup``,
-``stress_powerdown_track_v``).
+The supply may fall in any phase. The devices that a boosted node can reach are
+5 V devices, and a power-down during track keeps every 1.8 V device within
+1.95 V (``switch_startup``, ``stress_powerdown_track_v``).
+
+For an input at full scale near Nyquist, the first four conversions after reset
+or EN can differ by up to 2 LSB from the steady state (design failure notes,
+"Converter bench: codes after reset"). A DC input converts the same from the
+first conversion on (``first_conversion_diff_lsb`` of ``adc_dc``).
 
 Production trim
 ---------------
 
 The tester shorts both inputs to VCM, converts, and searches the trim word with
-``sar10.trim.search``. The search bisects over the words -31 to +31 on the share
-of codes at or above 512 less the share at or below 511, keeps the better of the
-two last words, and refuses empty, short, non-numeric and out-of-range reads. A
-reversed trim or an offset outside the range is reported as an error.
+``sar10.trim.search``. The search bisects over the words -127 to +127 on the
+share of codes at or above 512 less the share at or below 511, and keeps the
+better of the two last words. It takes at least 32 codes a word, because the
+reads of the two words around the threshold differ only through the comparator's
+own noise. It refuses empty, short, non-numeric and out-of-range reads and
+bounds outside the pins' range. A reversed trim or an offset outside the range
+is reported as an error.
+
+The benches give the search reads that carry the comparator's input-referred
+noise, with sigma from a ``.noise`` estimate at the corner and draws from the
+run's seed, since the transient itself is noise-free.
+
+Production trims once, at 27 C and 1.8 V. The drift of that word over
+temperature and supply is in ``doc/crossings.rst``.
 
 Results
 -------
 
-Figures from ``make check`` on a clean clone of commit 1601913, schematic, at
-tt (1.8 V, 27 C) unless a corner is named. Each converter figure comes from the
-whole converter on transistors with the SAR logic in the loop.
+RESULTS_TABLE
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 36
+Layout
+------
 
-   * - Parameter
-     - Value
-     - Run
-   * - Resolution, rate
-     - 10 bits, 500 kS/s
-     -
-   * - SNDR, -0.5 dBFS sine at 242.2 kHz, 64 conversions
-     - 58.58 dB (9.44 ENOB)
-     - ``adc_sine``, tt
-   * - SFDR, same record
-     - 67.2 dB
-     - ``adc_sine``, tt
-   * - Analog supply plus reference power
-     - 5.34 uW
-     - ``adc_sine``, tt
-   * - Endpoint INL, eight DC inputs within ±1.14 V
-     - 0.43 / 0.43 / 0.86 LSB
-     - ``adc_dc``, tt / ss_cold / ff_hot
-   * - Gain error (coded range)
-     - 1.25% (±1.185 V) / 1.05% / 1.36%
-     - ``adc_dc``, tt / ss_cold / ff_hot
-   * - First conversion after reset against the next
-     - 0 LSB at every corner
-     - ``adc_dc``
-   * - Comparator offset after trim, 20 samples a corner
-     - worst sample 0.87 / 0.61 / 1.38 mV
-     - ``comparator_trim``, tt / ss_cold / ff_hot
-   * - Comparator offset before trim, sigma of 20 samples
-     - 8.0 / 8.9 / 7.7 mV
-     - ``comparator_trim``, tt / ss_cold / ff_hot
-   * - Trim step, smallest one-sided range
-     - 1.62 to 1.73 mV, 50 mV / 0.79 to 0.87 mV, 24 mV / 2.56 to 2.68 mV, 79 mV
-     - ``comparator_trim``, tt / ss_cold / ff_hot
-   * - Comparator decision, 0.5 mV overdrive
-     - 2.60 / 5.74 / 1.75 ns
-     - ``comparator_delay``, tt / ss_cold / ff_hot
-   * - Sampling switch SFDR, full-scale sine, loaded by the array
-     - 106.3 / 106.7 / 89.2 dB
-     - ``switch_sfdr``, tt / ss_cold / ff_hot, ``signoff sim`` on the commit
-       after 83eb671
-   * - Boost start-up from an empty capacitor
-     - 0.42 clock cycles
-     - ``switch_startup``, worst corner
+One side's array is drawn by ``layout/sar10_cdac.tcl`` from the kit's
+``cap_mim_m3_1`` generator: 512 units of 2 x 2 um at a pitch of 5.00 x 3.54 um in
+a 32 x 16 core, common-centroid with every bit in point-symmetric pairs, a full
+dummy ring, each bit holding its binary share of the sites next to the ring, and
+one metal 1 track a bit in each column that holds it, under grounded metal 2.
 
-The plan's budgets of 5 mV for the untrimmed offset sigma, 0.85 to 1.5 mV for
-the trim step and ±26 mV for the trim range are not met. The offset sigma is set by the low-Vt input pair,
-whose area is limited by the top-plate parasitic budget, and the step follows
-the pair's I/gm, which changes about three times from ss_cold to ff_hot. The
-trimmed offset stays within its limit because the search keeps the better of
-the two words around the threshold.
+LAYOUT_TABLE
 
-The noise of the comparator has not been estimated yet (ngspice runs no
-periodic noise analysis, and the ``.noise`` estimate comes with the model). The
-converter's transient runs are noise-free, so the SNDR above holds quantization,
-distortion and the solver's own error at the last decisions, and no thermal
-noise.
+The picture is generated by ``doc/layout_picture.py`` from the layout that
+``make layout`` writes.
+
+.. image:: cdac_layout.png
 
 Plots
 -----
 
-Both plots are generated by ``doc/plots.py`` from the records of the run named
-above (``python3 doc/plots.py build/signoff/sar10 "make check, clean clone of
-1601913, schematic"``).
-
-.. image:: sine_spectrum.png
-
-.. image:: dc_transfer.png
+PLOTS

@@ -70,10 +70,7 @@ stands in ``signoff/pending`` until it has one.
      - blocker
      - The trim units are minimum MOS capacitors of about 0.2 to 0.6 fF, with a
        step of 0.85 to 1.5 mV and a range of at least ±26 mV.
-     - ``comparator_trim`` prints the offset at words -31, -1, 0, +1 and +31 for
-       every corner and sample. The trimmed offset meets its limit, but the step
-       is 1.6 to 2.7 mV at tt and ff_hot and the range at ss_cold is 24 mV, so the
-       window is still open (datasheet, Results).
+     - Superseded by R13, which widened the word to eight bits.
    * - R7
      - At 1.9 V and 1.2 V input the boosted gate reaches about 2.9 V, so gate to
        bulk overstresses whatever is done, and a power-down in track left 2.9 V
@@ -82,9 +79,10 @@ stands in ``signoff/pending`` until it has one.
      - Every 1.8 V device keeps |Vgs|, |Vgd| and |Vds| within 1.95 V, gate to
        bulk above that only with the channel inverted. The gate pull-down is
        cascoded and reset holds the switch off.
-     - The project's rows ``switch_stress`` and ``switch_stress_sine`` hold
-       ``stress_max_v`` of ``switch_startup`` and ``switch_sfdr`` to 1.95 V at
-       every corner.
+     - The project's rows ``switch_stress``, ``switch_powerdown_track_stress``
+       and ``switch_stress_sine`` hold the largest stress of every 1.8 V device,
+       taken from the cell's netlist by ``sar10.stress``, to 1.95 V at every
+       corner (R15).
    * - R8
      - In merged-capacitor switching every capacitor switches on every
        conversion, so a weight error of d adds about d rms. One mid bit at
@@ -92,7 +90,9 @@ stands in ``signoff/pending`` until it has one.
      - serious
      - The array row holds the root-sum-square of the nine systematic weight
        errors to 0.085 LSB and the largest to 0.06 LSB.
-     - Open until the array is drawn and extracted.
+     - The row ``weight_error_rss`` of ``signoff/sar10_cdac.toml`` on the
+       extracted array at every corner, with the largest error printed. The
+       model's test at +0.25 LSB is open until the model exists.
    * - R9
      - The CI time left out extraction, the second configuration and the faults,
        and a 2-core run came near the 120-minute limit.
@@ -107,7 +107,9 @@ stands in ``signoff/pending`` until it has one.
      - minor
      - The area is budgeted from the tile, and the drawn wiring goes back into
        Cp.
-     - Open until the array is drawn (``sar10_cdac.area_um2`` and ``wiring_fF``).
+     - ``sar10_cdac.area_um2`` and ``sar10_cdac.wiring_fF`` from the drawn array,
+       and the array's top-plate capacitance printed by ``cdac_weights``
+       (datasheet, Layout).
    * - R11
      - A multiplexer that changes channel on DONE steps VIN while the switch is in
        track. The boost capacitor lifts the gate with VIN at once while the 4.7 pF
@@ -119,3 +121,83 @@ stands in ``signoff/pending`` until it has one.
      - ``switch_startup`` steps VIN from 0 to 1.2 V during hold and prints
        ``stress_channel_change_v``, held to 1.95 V by the project's row
        ``switch_channel_change_stress``.
+   * - R12
+     - In the first 0.5 to 2 ns after COMP_CLK rises the top plates jump by about
+       ±1.8 mV differentially and the decision follows the kick. Seven of nine
+       codes at tt were 1 LSB off, with wrong decisions at residues up to
+       0.58 LSB.
+     - serious
+     - The kick is common-mode charge from the comparator's tail, turned
+       differential by unequal hold impedances. The tail turns on more gently,
+       and each large bit's VREFP and VSS switches have the same on-resistance
+       at tt, so both arrays hold alike.
+     - ``comparator_trim_dac`` prints the differential and common-mode kick
+       with 100 and 300 ohm holds. ``adc_decisions`` converts five DC inputs at
+       every corner and the project's row ``decision_residue`` holds the
+       largest residue of a wrong decision to 0.1 LSB. ``adc_sine`` prints the
+       ideal quantizer's SNDR on the same inputs.
+   * - R13
+     - The trim step reached 3.15 mV at ff_hot and the range at ss_cold was
+       2.9 sigma of the untrimmed offset. The bench's designed dither let the
+       search keep the worse word.
+     - serious
+     - TRIM[7:0], a sign and seven magnitude bits, each unit its own instance.
+       Every adjacent step at most 1.2 mV, range at least 32 mV, untrimmed sigma
+       at most 8 mV. The reads carry the comparator's own noise from a
+       ``.noise`` estimate, drawn from the run's seed.
+     - The project's rows ``trim_step`` and ``trim_range`` from
+       ``comparator_trim_dac`` (words near zero and every carry) and
+       ``untrimmed_sigma`` over 20 samples. ``make trim-scan`` scans every step.
+   * - R14
+     - Production trims once, so the word found at 27 C and 1.8 V must hold at
+       both temperature and supply ends, and no run showed the drift.
+     - serious
+     - None needed by the row, which searches at each corner. The drift is
+       measured and published.
+     - ``make crossings`` trims each process corner at 27 C and 1.8 V and holds
+       the word at -40 C, 85 C, 1.7 V and 1.9 V (``doc/crossings.rst``).
+   * - R15
+     - When VDD falls during track the boosted gate stays near VIN + VDD and
+       2.74 to 2.86 V stands across thin oxide. The pull-down cascode reached
+       1.964 V at ss_cold.
+     - serious
+     - Every device with a terminal on the boosted gate or the boost capacitor's
+       top plate, and the top device's gate driver, is a 5 V device.
+     - ``switch_stress`` and ``switch_powerdown_track_stress`` at every corner.
+   * - R16
+     - The measurement code returned numbers for records it cannot measure:
+       non-coherent or wrong-length sine records, a cycle count sharing a
+       factor with the length, complex values, clipped or repeated DC points, a
+       histogram missing an end code, and trim searches with too few reads or
+       bounds outside the pins.
+     - serious
+     - Each raises a clear error. The sine bench checks its signal bin and
+       coherence, the line fit returns errors in the caller's order, and the
+       plot script stops when a record is missing.
+     - ``tests/test_measure.py`` and ``tests/test_trim.py``, one test for each
+       class of bad input.
+   * - R17
+     - CI took 53 minutes on 8 cores and 259 CPU-minutes, near the 120-minute
+       limit on 2 cores before the array, the model and the flow were added.
+     - serious
+     - A trim sample runs in one ngspice process. ``adc_sine`` runs its record
+       in four parts side by side with device bypass on. The search through the
+       converter runs at tt only.
+     - The run and bench times of the clean-clone CI runs in the README.
+   * - R18
+     - The first command ran 24 minutes and printed nothing until the end, and
+       the README had no prerequisites, wrong commit names and no licence.
+     - minor
+     - ``make first-look`` converts four DC inputs and prints each code as it is
+       made. The README lists the prerequisites and the caveats beside the
+       figures, and the project carries an Apache-2.0 licence.
+     - ``make first-look`` from a fresh clone.
+   * - R19
+     - In a ring of dummies, sites next to the ring couple less to the top plate.
+       A centroid placement that leaves them to the large bits makes C8 light by
+       up to 0.23 LSB.
+     - serious
+     - Each bit holds its binary share of the sites next to the ring, rounded to
+       whole pairs, and the even columns are mirrored so that edge units see the
+       same neighbours.
+     - ``weight_error_rss`` on the extracted array.

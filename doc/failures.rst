@@ -33,8 +33,9 @@ at tt. A strong top device with a weak bottom-plate device fixed it.
 Switch: bottom plate floating at the start of track
 ---------------------------------------------------
 The gate's charge pulled the floating bottom plate to -0.6 V, a 2.6 V stress. The
-plate is now held at VSS through a device whose release is slowed by a MOS
-capacitor.
+plate is now held at VSS through a device whose release is slowed by a MIM
+capacitor (a MOS capacitor collapses near 0 V and let the node be kicked below
+VSS).
 
 Switch: bottom plate below VSS at the start of hold
 ---------------------------------------------------
@@ -93,9 +94,10 @@ bench resets for 40 ns of a 60 ns cycle.
 Comparator trim bench: solver tolerance
 ---------------------------------------
 With reltol = 1e-4 the decisions at ±1 mV came out in the wrong order at tt, so the
-bench keeps reltol = 2e-5. The converter benches run at the default tolerance,
-so their last decisions may carry solver error at the level of a fraction of an
-LSB (a 9 us run with other solver settings moved two of four codes by 1 LSB).
+bench keeps reltol = 2e-5. The converter benches run at the default tolerance.
+Their wrong last decisions in the first converter were not solver error but the
+comparator's kick (see "Converter: kickback decides the last bits"): at
+reltol = 2e-5 all 90 decisions of a nine-conversion run came out the same.
 
 Comparator trim bench: disagreeing decisions near the threshold
 ---------------------------------------------------------------
@@ -135,3 +137,96 @@ The switch bench first drove the converter's -0.5 dBFS level, but the switch has
 coded range and the specification asks for a full-scale sine there. It now
 drives 1.2 V differential peak. The figures at full scale are 106.3 / 106.7 /
 89.2 dB and at most 1.927 V of stress (``signoff sim`` at the three corners).
+
+Switch: thin oxide at a brown-out in track
+------------------------------------------
+With VDD falling while SAMPLE is high, the boosted gate stayed near VIN + VDD and
+2.74 to 2.86 V stood across the thin recharge and pull-down devices. Moving only
+the recharge device (Xchg) and the pull-down cascode (Xpdc) to 5 V devices mended
+that case, but the thick cascode then let the gate fall late at the start of
+hold, and the thin Xin, Xxb, Xtop and Xxp saw 1.874 V at tt (a wider cascode made
+it worse: 1.900 V at 48 um, 1.913 V at 96 um, and it cost gate drive). A single
+5 V pull-down without a cascode reached 2.008 V on Xin. A smaller Xbotfast let the
+bottom plate fall to -0.22 V. With Xin, Xtop, Xxp and Xxb thick, Xxs set the
+ff_hot maximum at 1.916 V (1.924 V on the sine). Every device with a terminal on
+the boosted gate or the boost capacitor's top plate, and the top device's gate
+pair, is now a 5 V device, and the largest thin-oxide stress is 1.912 V at
+ff_hot (``signoff sim signoff/sar10.toml switch_startup`` and ``switch_sfdr`` at
+the three corners, schematic switch on the extracted array).
+
+Array: bit buses coupled to the top plate
+-----------------------------------------
+The first drawn array ran every bit's track through every column, beside narrow
+shields, and gave a root-sum-square weight error of 0.305 LSB (C8 at
+-0.274 LSB). Each bit's track picked up about 0.4 fF from TOP, the same for every
+bit, which pulls C8 low against the sum. Tracks drawn only where a bit has units
+gave 0.135 LSB, and grounded metal 2 over the row gaps and under the top-plate
+bridges brought it to 0.012 LSB (``signoff extract`` on trial copies of the
+script, capacitors to TOP summed).
+
+Array: units next to the dummy ring
+-----------------------------------
+Before the columns were mirrored, units in the east column coupled 0.12 fF less
+to TOP than inner units, and units in the south row 0.06 fF less. Mirroring the
+even columns, so that bottom-plate pads face each other, cut the difference to
+about 0.01 fF.
+
+Array: via1 enclosure
+---------------------
+A 0.26 um via1 on a 0.14 um metal 1 track fails the KLayout deck's via.5a, which
+needs 0.085 um of enclosure on two adjacent edges (658 errors). Each via1 now sits
+on a 0.32 um metal 1 pad and the track pitch is 0.37 um.
+
+Array: top-plate parasitic above its budget
+-------------------------------------------
+The plan gave the top plate 2% of Ctot (about 95 fF a side) for the switch, the
+comparator and all wiring. The drawn array alone adds 139 fF a side (120 fF to
+VSS and 19.5 fF to substrate): metal 5 straps over the bridges gave 187 fF,
+metal 4 lines 139 fF, and leaving out the grounded metal 2 shields would give
+95 fF but a weight error of 0.11 to 0.13 LSB, over the 0.085 LSB limit. The
+shields were kept. The coded range shrinks to about ±1.15 V, which still holds
+the -0.5 dBFS sine (1.133 V) and the ±1.14 V DC inputs, and the gain error
+grows by about 1%.
+
+Drivers: a parameter named ln
+-----------------------------
+The drivers' new length parameter for the VSS switch was first called ``ln``,
+which ngspice reads as its natural-logarithm function, and every converter run
+stopped with a formula error. It is now ``ldn``.
+
+Converter bench: the logic's library path in a command bench
+------------------------------------------------------------
+The four-part ``adc_sine`` first included the logic's subcircuit by path, and
+ngspice does not expand ``$ROOT`` inside a model card, so d_cosim found no
+library, ngspice still exited 0, and every logic output stayed low. The bench
+now inlines the logic with the path filled in, fails on d_cosim's load message,
+and fails when DONE never toggles.
+
+Converter bench: codes after reset
+----------------------------------
+Run in four parts with one conversion dropped from each, the near-Nyquist record
+differed from the single long run in the second and third conversions of each
+part, by up to 2 LSB (55.0 dB against 58.6 dB at tt on the first converter), so
+codes near a threshold still move for about three conversions after reset. The
+single long run had the same conversions at its own start. Each part now drops
+four conversions, and on the first converter the record then matched the long
+run in 60 of 64 codes. The other four were the long run's second and third
+conversions, which still carried the recovery, and two late codes that moved by
+2 and 1 LSB. The SNDR was 61.2 dB against 58.6 dB. The cause of the recovery is
+not known yet, and the datasheet says that the first four conversions after
+reset are not specified for a full-scale input at Nyquist.
+
+Drivers: kick turned differential at ss_cold
+--------------------------------------------
+With the VREFP pfet and the VSS nfet of each large bit matched at tt, the five
+conversions of ``adc_decisions`` came out right at tt and ff_hot, but at ss_cold
+the top plates moved by up to 1.38 mV differentially within 2 ns of each
+comparator edge, with the sign following the code, and one decision at a
+residue of -1.34 mV (0.57 LSB) went the wrong way. A regular pfet with 1.2 V of
+gate drive has 1.3 to 1.9 times the nfet's on-resistance at -40 C, so the two
+arrays held the common-mode kick differently. The VREFP switches are now low-Vt
+pfets (l = 0.35 um), whose on-resistance stays within 0.93 to 1.28 times the
+nfet's over the three corners. The largest kick at a residue under 4 LSB then
+fell to 0.43 mV at ss_cold, and no decision went wrong at any corner
+(``signoff sim signoff/sar10.toml adc_decisions`` at each corner, extracted
+array).

@@ -15,9 +15,19 @@ from sar10 import measure  # noqa: E402
 DOC = Path(__file__).resolve().parent
 
 
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CYCLES = 31
+
+
+def record_file(path):
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing, so no plot is written")
+    return path
+
+
 def sine_spectrum(run, label):
-    record = np.loadtxt(run / "spec" / "adc_sine" / "tt" / "adc_sine_record.txt")
-    figures = measure.sine_spectrum(record.astype(int))
+    record = np.loadtxt(record_file(run / "spec" / "adc_sine" / "tt" / "adc_sine_record.txt"), ndmin=1)
+    figures = measure.sine_spectrum(record.astype(int), CYCLES, 64)
     codes = record - record.mean()
     power = np.abs(np.fft.rfft(codes)) ** 2
     power[1:-1] *= 2
@@ -29,7 +39,7 @@ def sine_spectrum(run, label):
     plt.ylim(-110, 5)
     plt.xlabel("frequency (kHz)")
     plt.ylabel("dBc")
-    plt.title(f"64 conversions at 500 kS/s, tt, schematic: SNDR {figures.sndr_db:.1f} dB, "
+    plt.title(f"64 conversions at 500 kS/s, tt, extracted array: SNDR {figures.sndr_db:.1f} dB, "
               f"SFDR {figures.sfdr_db:.1f} dB", fontsize=9)
     plt.figtext(0.01, 0.01, label, fontsize=7)
     plt.tight_layout()
@@ -40,8 +50,8 @@ def sine_spectrum(run, label):
 def dc_transfer(run, label):
     inputs = np.linspace(-1.14, 1.14, 8)
     plt.figure(figsize=(6, 3.2), dpi=100)
-    for log in sorted((run / "spec" / "adc_dc").glob("*/command.log")):
-        corner = log.parent.name
+    for corner in CORNERS:
+        log = record_file(run / "spec" / "adc_dc" / corner / "command.log")
         codes = [int(value) for value in re.findall(r"^dc_code_\w+ = (\d+)$", log.read_text(), re.M)]
         if len(codes) != inputs.size:
             raise SystemExit(f"{log}: {len(codes)} DC codes, {inputs.size} expected")
@@ -51,7 +61,7 @@ def dc_transfer(run, label):
     plt.axhline(-2, color="grey", linestyle=":")
     plt.xlabel("differential input (V)")
     plt.ylabel("error from endpoint line (LSB)")
-    plt.title("Eight DC inputs through the converter, schematic", fontsize=9)
+    plt.title("Eight DC inputs through the converter, extracted array", fontsize=9)
     plt.legend(fontsize=8)
     plt.figtext(0.01, 0.01, label, fontsize=7)
     plt.tight_layout()

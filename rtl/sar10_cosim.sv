@@ -21,4 +21,11 @@ module sar10_cosim (
         .DONE     (pins_out[0])
     );
 
+    // Each code as it is published, so that a long run shows its progress.
+    // Simulation only: the macro itself instantiates sar10_logic.
+    always @(posedge pins_out[0]) begin
+        $display("sar10_cosim: code %0d", pins_out[10:1]);
+        $fflush;
+    end
+
 endmodule

@@ -1,4 +1,4 @@
-"""Command bench adc_dc: trim search through the whole converter, then eight DC inputs."""
+"""Command bench adc_dc: the comparator's trim word at the corner, eight DC inputs, and at tt the search through DOUT."""
 import os
 import subprocess
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sar10 import measure, trim
+from sar10 import adc_trim, comparator_trim, measure, trim
 from sar10.waveform import done_codes, read_columns
 
 ROOT = Path.cwd()
@@ -17,11 +17,11 @@ INPUT_STEP_AFTER_SAMPLE_NS = 100
 
 DC_INPUTS_V = np.linspace(-1.14, 1.14, 8)
 RESET_CHECK_INPUT_V = 0.3
+NOMINAL_SEED = 1
 
-# Noise-free transients give the same code every time, so each trim read
-# converts a fixed, symmetric set of small inputs around zero. They stand in
-# for the tester's noise and make the balance graded near the threshold.
-DITHER_MV = (-0.9, -0.3, 0.3, 0.9)
+# Production trims at 27 C and 1.8 V, and the search through the converter takes
+# about 30 conversions, so it runs at tt alone
+CONVERTER_SEARCH_CORNERS = ("tt",)
 
 DECK = """* SAR10 converter at DC, {name}
 .include {header}
@@ -52,12 +52,12 @@ rinn vinn_source vinn 50
 
 xcore vinp vinn vrefp vcm vdd 0 sample comp_clk
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ trim5 trim4 trim3 trim2 trim1 trim0 outp outn sar10_core
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 outp outn sar10_core
 xlogic clk rst_n en outp outn sample comp_clk
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd sar10_logic
 
-.options klu
+.options klu bypass=1
 .tran 5n {stop}n 0 50n
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .control
@@ -68,6 +68,19 @@ wrdata {name}.txt v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) 
 .endc
 .end
 """
+
+
+def run_seed():
+    """The sample's seed, or a fixed one for a run without mismatch."""
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    return int(seed) if seed.strip() else NOMINAL_SEED
+
+
+def comparator_word():
+    """The tester's search on the comparator alone at this corner."""
+    return comparator_trim.trim_comparator(
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+        run_seed(), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCM"]))
 
 
 class Converter:
@@ -81,15 +94,19 @@ class Converter:
         self.logic = logic.replace("$ROOT", str(ROOT))
         self.runs = 0
 
-    def convert(self, inputs_v, word):
+    def convert(self, inputs_v, words):
+        """Codes of the inputs, one conversion each, with one trim word for all or one each."""
         inputs_v = list(inputs_v)
+        words = [words] * len(inputs_v) if isinstance(words, int) else list(words)
+        if len(words) != len(inputs_v):
+            raise SystemExit(f"{len(words)} trim words for {len(inputs_v)} inputs")
         self.runs += 1
         name = f"dc_run{self.runs:02d}"
         stop = FIRST_SAMPLE_NS + PERIOD_NS * (len(inputs_v) - 1) + DONE_AFTER_SAMPLE_NS + 200
         text = DECK.format(
             name=name, header=self.header, netlist=self.netlist, root=ROOT, logic=self.logic,
             positive=self._pwl(inputs_v, +0.5), negative=self._pwl(inputs_v, -0.5),
-            trim=self._trim(word), stop=stop,
+            trim=self._trim(words), stop=stop,
         )
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
@@ -108,62 +125,43 @@ class Converter:
         return codes
 
     @staticmethod
-    def _pwl(inputs_v, sign):
-        points = [(0.0, inputs_v[0])]
-        for index, level in enumerate(inputs_v[1:]):
+    def _steps(values):
+        """Points of a waveform that takes each value for one conversion, stepped during hold."""
+        points = [(0.0, values[0])]
+        for index, value in enumerate(values[1:]):
             start = (FIRST_SAMPLE_NS + PERIOD_NS * index + INPUT_STEP_AFTER_SAMPLE_NS) * 1e-9
-            points += [(start, points[-1][1]), (start + 1e-9, level)]
-        return " ".join(f"{time:.10g} {{vcm + {sign * level:.9g}}}" for time, level in points)
+            points += [(start, points[-1][1]), (start + 1e-9, value)]
+        return points
 
-    @staticmethod
-    def _trim(word):
+    @classmethod
+    def _pwl(cls, inputs_v, sign):
+        return " ".join(f"{time:.10g} {{vcm + {sign * level:.9g}}}" for time, level in cls._steps(inputs_v))
+
+    @classmethod
+    def _trim(cls, words):
+        # Trim pins move with the inputs, 100 ns into the hold before each conversion
+        levels = [trim.word_pins(word) for word in words]
         lines = []
-        for pin, level in zip(range(5, -1, -1), trim.word_pins(word)):
-            lines.append(f"vtrim{pin} trim{pin} 0 {{{level}*vdd}}")
+        for index, pin in enumerate(range(len(levels[0]) - 1, -1, -1)):
+            points = cls._steps([level[index] for level in levels])
+            wave = " ".join(f"{time:.10g} {{{value}*vdd}}" for time, value in points)
+            lines.append(f"vtrim{pin} trim{pin}_source 0 pwl({wave})")
+            lines.append(f"rtrim{pin} trim{pin}_source trim{pin} 50")
         return "\n".join(lines)
-
-
-def narrow(low, high, levels, above):
-    """Bracket of the 511|512 threshold from codes at rising input levels."""
-    if np.any(np.diff(above.astype(int)) < 0):
-        raise SystemExit(f"codes do not rise with the input at {levels} mV")
-    edges = np.concatenate(([low], levels, [high]))
-    crossing = int(np.argmax(above)) if above.any() else levels.size
-    return edges[crossing], edges[crossing + 1]
-
-
-def converter_threshold_mv(converter, word, rounds=2):
-    """Input at which the codes cross 511|512, four levels a run."""
-    levels = np.array([-2.0, -0.5, 0.5, 2.0])
-    above = converter.convert(levels * 1e-3, word) >= 512
-    if above[0] or not above[-1]:
-        raise SystemExit(f"the 511|512 threshold lies outside +/-2 mV at word {word}")
-    low, high = narrow(levels[0], levels[-1], levels[1:-1], above[1:-1])
-    for _ in range(rounds - 1):
-        levels = np.linspace(low, high, 6)[1:-1]
-        low, high = narrow(low, high, levels, converter.convert(levels * 1e-3, word) >= 512)
-    return 0.5 * (low + high), 0.5 * (high - low)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    converter = Converter(folder)
 
-    # Trim search on DOUT
-    def read(word):
-        return converter.convert(np.array(DITHER_MV) * 1e-3, word)
-
-    result = trim.search(read)
-    print(f"trim_word = {result.word}")
-    print(f"trim_balance = {result.balance:.3f}")
-    print(f"trim_reads = {result.reads}")
-    residual, resolution = converter_threshold_mv(converter, result.word)
-    print(f"residual_mv = {residual:.3f}")
-    print(f"residual_resolution_mv = {resolution:.3f}")
+    # Word from the tester's search on the comparator alone at this corner
+    outcome = comparator_word()
+    print(f"trim_word = {outcome.word}")
+    print(f"comparator_residual_mv = {outcome.residual * 1e3:.4f}")
 
     # First conversion after reset, then eight DC inputs
+    converter = Converter(folder)
     inputs = [RESET_CHECK_INPUT_V, RESET_CHECK_INPUT_V] + list(DC_INPUTS_V)
-    codes = converter.convert(inputs, result.word)
+    codes = converter.convert(inputs, outcome.word)
     print(f"first_conversion_diff_lsb = {int(codes[0]) - int(codes[1])}")
     linearity = measure.endpoint_linearity(DC_INPUTS_V, codes[2:])
     for volts, code in zip(DC_INPUTS_V, codes[2:]):
@@ -172,13 +170,24 @@ def main():
     print(f"gain_error_pct = {linearity.gain_error_pct:.3f}")
     print(f"offset_error_lsb = {linearity.offset_error_lsb:.3f}")
     print(f"full_scale_v = {linearity.full_scale_v:.4f}")
+
+    # The tester's search end to end, reading DOUT
+    if os.environ.get("SIGNOFF_CORNER") in CONVERTER_SEARCH_CORNERS:
+        found = adc_trim.search(converter, outcome.noise_sigma, run_seed())
+        print(f"converter_trim_word = {found.word}")
+        print(f"converter_trim_balance = {found.balance:.4f}")
+        print(f"converter_trim_reads = {found.reads}")
+        print(f"converter_residual_mv = {found.residual * 1e3:.4f}")
+        print(f"converter_residual_abs_mv = {abs(found.residual) * 1e3:.4f}")
+        print(f"converter_residual_resolution_mv = {found.resolution * 1e3:.4f}")
+        print(f"converter_trim_conversions = {found.conversions}")
     print(f"spice_runs = {converter.runs}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except trim.TrimError as error:
+    except (trim.TrimError, comparator_trim.SimulationError, adc_trim.SearchError) as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         sys.exit(1)
     except ValueError as error:

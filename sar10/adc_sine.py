@@ -1,31 +1,138 @@
-"""Post script of adc_sine: codes at DONE, then SNDR and SFDR of the last 64."""
+"""Command bench adc_sine: 64 conversions of a near-Nyquist sine, run in four parts side by side."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 
 from sar10 import measure
-from sar10.waveform import done_codes, read_columns, run_folder
+from sar10.waveform import done_codes, read_columns
 
+ROOT = Path.cwd()
+DECK = ROOT / "benches" / "adc_sine.sp"
 CONVERSIONS = 64
+CYCLES = 31
+PARTS = 4
+PER_PART = CONVERSIONS // PARTS
+WARM_UP = 4
+PERIOD_S = 2e-6
+FIRST_SAMPLE_S = 1.375e-6
+AMPLITUDE_V = 1.133
+FREQUENCY_HZ = CYCLES / CONVERSIONS / PERIOD_S
+DONE_AFTER_SAMPLE_S = 1.25e-6
+POWER_NAMES = ("power_vdd_uw", "power_vrefp_uw", "power_vcm_uw")
+
+
+class BenchError(Exception):
+    pass
+
+
+def part_deck(header, netlist, part):
+    """Deck of one part, whose first kept conversion samples where conversion PER_PART * part + 1 does."""
+    text = DECK.read_text()
+    phase = (360.0 * FREQUENCY_HZ * PERIOD_S * (PER_PART * part + 1 - WARM_UP)) % 360.0
+    if text.count(".param phase = 0\n") != 1:
+        raise BenchError(f"{DECK}: no single '.param phase = 0' line to set")
+    text = text.replace(".param phase = 0\n", f".param phase = {phase:.9f}\n")
+    title, body = text.split("\n", 1)
+
+    # ngspice expands no variable inside a model card, so the logic is inlined
+    logic = (ROOT / "benches" / "sar10_logic.spice").read_text()
+    include = ".include $ROOT/benches/sar10_logic.spice\n"
+    if body.count(include) != 1:
+        raise BenchError(f"{DECK}: no single include of the logic to inline")
+    body = body.replace(include, logic).replace("$ROOT", str(ROOT))
+    return f"{title}, part {part + 1} of {PARTS}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def sampled_inputs():
+    """Differential input at the sampling instant of every conversion of the record."""
+    instants = FIRST_SAMPLE_S + PERIOD_S * np.arange(1, CONVERSIONS + 1)
+    return AMPLITUDE_V * np.sin(2 * np.pi * FREQUENCY_HZ * instants)
+
+
+def read_part(folder, log):
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if re.search(r"^\s*Error|cannot open|failed to load", text, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"{log}: ngspice reported an error")
+    powers = {}
+    for name in POWER_NAMES:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"{log}: {name} printed {len(found)} times")
+        powers[name] = float(found[0])
+
+    time, vectors = read_columns(folder / "adc_sine_codes.txt", 11)
+    edges, codes = done_codes(time, vectors[0], vectors[1:])
+    expected = FIRST_SAMPLE_S + DONE_AFTER_SAMPLE_S + PERIOD_S * np.arange(WARM_UP + PER_PART)
+    if codes.size != WARM_UP + PER_PART or np.max(np.abs(edges - expected)) > 20e-9:
+        raise BenchError(f"{folder}: {codes.size} DONE pulses at unexpected times, "
+                         f"{WARM_UP + PER_PART} expected")
+    return codes[WARM_UP:], powers
 
 
 def main():
-    time, vectors = read_columns(run_folder() / "adc_sine_codes.txt", 11)
-    done, bits = vectors[0], vectors[1:]
-    _, codes = done_codes(time, done, bits)
-    if codes.size < CONVERSIONS + 1:
-        raise SystemExit(f"only {codes.size} conversions, {CONVERSIONS + 1} needed")
-    record = codes[-CONVERSIONS:]
-    figures = measure.sine_spectrum(record)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
 
-    np.savetxt(run_folder() / "adc_sine_record.txt", record, fmt="%d")
-    print(f"conversions = {codes.size}")
+    # parts side by side
+    runs = []
+    for part in range(PARTS):
+        work = folder / f"part{part + 1}"
+        work.mkdir(exist_ok=True)
+        (work / "adc_sine.sp").write_text(part_deck(header, netlist, part))
+        log = work / "adc_sine.log"
+        with open(log, "w") as output:
+            runs.append((work, log, subprocess.Popen(
+                ["ngspice", "-b", "adc_sine.sp"], cwd=work, env=environment,
+                stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)))
+    failed = [str(log) for work, log, process in runs if process.wait() != 0]
+    if failed:
+        raise BenchError(f"ngspice failed: {', '.join(failed)}")
+
+    record, powers = [], {name: [] for name in POWER_NAMES}
+    for work, log, _ in runs:
+        codes, part_powers = read_part(work, log)
+        record.extend(codes)
+        for name, value in part_powers.items():
+            powers[name].append(value)
+    record = np.array(record)
+    np.savetxt(folder / "adc_sine_record.txt", record, fmt="%d")
+
+    # a source that absorbs on average counts as zero
+    averages = {name: float(np.mean(values)) for name, values in powers.items()}
+    power = sum(max(value, 0.0) for value in averages.values())
+
+    figures = measure.sine_spectrum(record, CYCLES, CONVERSIONS)
+    inputs = sampled_inputs()
+    ideal = measure.sine_spectrum(measure.ideal_codes(inputs), CYCLES, CONVERSIONS)
+
+    # The same quantizer at the converter's own gain, fitted on the record, so that
+    # the coded range's attenuation is not counted as a loss or a gain
+    gain = np.linalg.lstsq(np.column_stack((inputs, np.ones(inputs.size))), record, rcond=None)[0][0]
+    scaled = measure.sine_spectrum(measure.ideal_codes(inputs * gain * measure.LSB_V), CYCLES, CONVERSIONS)
+    for name, value in averages.items():
+        print(f"{name} = {value:.4f}")
+    print(f"power_uw = {power:.4f}")
     print(f"code_min = {record.min()}")
     print(f"code_max = {record.max()}")
     print(f"sndr_db = {figures.sndr_db:.3f}")
     print(f"sfdr_db = {figures.sfdr_db:.3f}")
     print(f"thd_db = {figures.thd_db:.3f}")
     print(f"enob = {figures.enob:.3f}")
-    print(f"signal_bin = {figures.signal_bin}")
+    print(f"ideal_sndr_db = {ideal.sndr_db:.3f}")
+    print(f"sndr_loss_db = {ideal.sndr_db - figures.sndr_db:.3f}")
+    print(f"gain = {gain * measure.LSB_V:.5f}")
+    print(f"ideal_at_gain_sndr_db = {scaled.sndr_db:.3f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        sys.exit(f"adc_sine: {error}")

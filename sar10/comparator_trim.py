@@ -1,105 +1,152 @@
-"""Command bench comparator_trim: trim word and input offsets of sar10_comp at one corner and sample."""
+"""Command bench comparator_trim: untrimmed threshold, trim search and residual of sar10_comp."""
+import math
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from sar10 import trim
 
-# A decision takes under 6 ns at every corner, so the bench compares for 20 ns in place
-# of the converter's 62.5 ns. The reset gets 40 ns, because a short reset with the full
-# trim bank on the node left a memory of the last decision at ss_cold.
+# A decision takes under 12 ns at every corner, so the bench compares for 20 ns in
+# place of the converter's 62.5 ns. The reset gets 40 ns, because a short reset with
+# the full trim bank on the node leaves a memory of the last decision at ss_cold.
 PERIOD = 60e-9
 COMPARE = 20e-9
 EDGE = 1e-9
 START = 20e-9
+STEP = 1e-9
+MAX_STEP = 1e-9
 TOP_PLATE_UNITS = 512
-SPAN = 160e-3
-RESOLUTION = 0.05e-3
-LEVELS = 15
-REPORTED_WORDS = {"m31": -31, "m1": -1, "0": 0, "p1": 1, "p31": 31}
-SURVEY_WORDS = (-31, 0, 31)
-SURVEY_RESOLUTION = 1e-3
+TRIM_PINS = 8
+
+SPAN = 64e-3
+RESIDUAL_SPAN = 5e-3
+UNTRIMMED_RESOLUTION = 0.25e-3
+RESOLUTION = 20e-6
+LEVELS = 1
+
+# Threshold change a word before a second word is bracketed. The smallest step of
+# the three corners keeps the first guess on the safe side.
+SLOPE_GUESS = 0.25e-3
 MAX_SPREAD = 0.25e-3
 
-# The transient has no noise, so every decision at one input is the same. The reader
-# applies fixed inputs in place of the tester's noise, which grades the balance so that
-# the search can tell the better of two neighbouring words. The largest step (about
-# 2.8 mV at ff_hot) must not saturate both neighbours, so the levels reach +/-1.65 mV.
-DITHER = [(level - 5.5) * 0.3e-3 for level in range(12)]
+READS = trim.MINIMUM_READS
+
+# White part of the pair's noise, above its flicker corner and below the node's pole
+NOISE_START = 10e6
+NOISE_STOP = 100e6
+NOISE_POINTS = 10
+BIAS_STEPS = 20
+BIAS_DRAIN = 0.1
+BIAS_DRAIN_LEAST = 0.02
 
 
 class SimulationError(Exception):
     pass
 
 
-class Bench:
-    def __init__(self):
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.vcm = float(os.environ["SIGNOFF_VCM"])
-        self.runs = 0
+def pwl(points):
+    return "[ " + " ".join(f"{time:.6e} {value:.9f}" for time, value in points) + " ]"
+
+
+class Comparator:
+    """sar10_comp alone in one ngspice process, driven round by round through a pipe.
+
+    Every round rewrites the PWL sources of the inputs, the clock and the trim pins and
+    runs one transient, so the kit's models load once and the mismatch sample stays
+    the same for the whole run.
+    """
+
+    starts = 0
+
+    def __init__(self, header, netlist, folder, vdd, vcm, name="comparator_trim"):
+        Comparator.starts += 1
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.vcm = vcm
+        self.rounds = 0
         self.decisions = {}
-        self.line = None
         self.spread = 0.0
+        self.log = open(self.folder / f"{name}.log", "w")
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(self.deck(header, netlist))
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", deck.name], cwd=self.folder, env=environment,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, bufsize=1,
+        )
+        self.marks = 0
+        self.command("set num_threads=1")
 
-    def deck(self, tests):
-        """One transient with one decision a clock cycle, a warm-up cycle first."""
-        cycles = [(0, 0.0)] + list(tests)
-        stop = START + len(cycles) * PERIOD
-        inp, inn = [(0.0, self.vcm)], [(0.0, self.vcm)]
-        pins = [[(0.0, 0.0)] for _ in range(6)]
-        for index, (word, difference) in enumerate(cycles[1:], 1):
-            change = START + index * PERIOD - (PERIOD - COMPARE) / 3
-            for wave, level in ((inp, self.vcm + difference / 2), (inn, self.vcm - difference / 2)):
-                wave += [(change, wave[-1][1]), (change + EDGE, level)]
-            for wave, bit in zip(pins, trim.word_pins(word)):
-                wave += [(change, wave[-1][1]), (change + EDGE, bit * self.vdd)]
-
-        def pwl(wave):
-            return "PWL(" + " ".join(f"{time:.6e} {value:.9f}" for time, value in wave) + ")"
-
+    def deck(self, header, netlist):
         lines = [
             "comparator_trim: sar10_comp decisions at set inputs and trim words",
-            f".include {self.header}",
-            f".include {self.netlist}",
+            f".include {header}",
+            f".include {netlist}",
             "VDD VDD 0 {vdd}",
             "VCMS VCMS 0 {vcm}",
             "RCM VCMS VCM 10",
-            f"VIP VIPS 0 {pwl(inp)}",
-            f"VIN VINS 0 {pwl(inn)}",
+            "VIP VIPS 0 PWL(0 {vcm} 1 {vcm}) AC 1",
+            "VIN VINS 0 PWL(0 {vcm} 1 {vcm})",
             "RIP VIPS INP 50",
             "RIN VINS INN 50",
             f"XCP INP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={TOP_PLATE_UNITS}",
             f"XCN INN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={TOP_PLATE_UNITS}",
-            f"VCLK CLKS 0 PULSE(0 {{vdd}} {START:.6e} {EDGE:.1e} {EDGE:.1e} {COMPARE - EDGE:.6e} {PERIOD:.6e})",
+            "VCLK CLKS 0 PWL(0 0 1 0)",
             "RCLK CLKS CLK 50",
         ]
-        for bit, wave in zip(range(5, -1, -1), pins):
-            lines += [f"VT{bit} T{bit}S 0 {pwl(wave)}", f"RT{bit} T{bit}S T{bit} 50"]
+        for bit in range(TRIM_PINS - 1, -1, -1):
+            lines += [f"VT{bit} T{bit}S 0 PWL(0 0 1 0)", f"RT{bit} T{bit}S T{bit} 50"]
+        pins = " ".join(f"T{bit}" for bit in range(TRIM_PINS - 1, -1, -1))
         lines += [
-            "XDUT INP INN CLK OUTP OUTN T5 T4 T3 T2 T1 T0 VDD 0 sar10_comp",
+            f"XDUT INP INN CLK OUTP OUTN {pins} VDD 0 sar10_comp",
             "XLPP LOADP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
             "XLPN LOADP OUTP 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
             "XLNP LOADN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
             "XLNN LOADN OUTN 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-            ".save v(OUTP) v(OUTN)",
             "* The differential signal during integration is far below the default error",
             "* tolerance, which then decides by itself. reltol=2e-5 gives repeatable decisions.",
             ".options reltol=2e-5",
-            f".tran 1n {stop:.6e}",
+            "* KLU gives wrong .noise results with the kit's models",
+            ".options sparse",
+            ".end",
         ]
-        for index in range(len(cycles)):
-            middle = START + index * PERIOD + COMPARE + (PERIOD - COMPARE) / 2
-            lines += [
-                f".meas tran outp_{index} find v(OUTP) at={middle:.6e}",
-                f".meas tran outn_{index} find v(OUTN) at={middle:.6e}",
-            ]
-        lines += [".control", "set num_threads=1", ".endc", ".end"]
-        return "\n".join(lines) + "\n", len(cycles)
+        return "\n".join(lines) + "\n"
+
+    def command(self, text):
+        """Send control lines and return what ngspice printed, failing on any error."""
+        if self.process.poll() is not None:
+            raise SimulationError(f"ngspice exited with status {self.process.returncode}")
+        self.marks += 1
+        mark = f"@@done{self.marks}"
+        self.process.stdin.write(f"{text}\necho {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SimulationError(f"ngspice stopped: {''.join(lines[-5:])}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        self.log.flush()
+        for line in lines:
+            if re.search(r"\berror\b", line, re.IGNORECASE) or "doAnalyses" in line:
+                raise SimulationError(f"ngspice: {line.strip()}")
+        return "".join(lines)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
 
     def decide(self, tests):
         """Decisions (1 for INP above INN) for (word, INP - INN) pairs, each simulated once."""
@@ -109,82 +156,58 @@ class Bench:
         return [self.decisions[test] for test in tests]
 
     def simulate(self, tests):
-        text, count = self.deck(tests)
-        self.runs += 1
-        path = self.folder / f"trim_{self.runs:03d}.sp"
-        path.write_text(text)
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        result = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=self.folder, env=environment,
-            capture_output=True, text=True,
-        )
-        (self.folder / f"trim_{self.runs:03d}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise SimulationError(f"ngspice failed on {path.name}")
-        values = dict(re.findall(r"^(out[pn]_\d+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
+        """One transient with a test a clock cycle."""
+        cycles = list(tests)
+        stop = START + len(cycles) * PERIOD
+        inp, inn, clock = [(0.0, self.vcm)], [(0.0, self.vcm)], [(0.0, 0.0)]
+        pins = [[(0.0, 0.0)] for _ in range(TRIM_PINS)]
+        for index, (word, difference) in enumerate(cycles):
+            rise = START + index * PERIOD
+            clock += [(rise, 0.0), (rise + EDGE, self.vdd), (rise + COMPARE, self.vdd),
+                      (rise + COMPARE + EDGE, 0.0)]
+            change = rise - (PERIOD - COMPARE) / 3
+            for wave, level in ((inp, self.vcm + difference / 2), (inn, self.vcm - difference / 2)):
+                wave += [(change, wave[-1][1]), (change + EDGE, level)]
+            for wave, bit in zip(pins, trim.word_pins(word)):
+                wave += [(change, wave[-1][1]), (change + EDGE, bit * self.vdd)]
+        for wave in [inp, inn, clock] + pins:
+            wave.append((stop + PERIOD, wave[-1][1]))
+
+        self.rounds += 1
+        lines = [f"alter @vip[pwl] = {pwl(inp)}", f"alter @vin[pwl] = {pwl(inn)}",
+                 f"alter @vclk[pwl] = {pwl(clock)}"]
+        for bit, wave in zip(range(TRIM_PINS - 1, -1, -1), pins):
+            lines.append(f"alter @vt{bit}[pwl] = {pwl(wave)}")
+        lines += ["destroy all", "delete all", "save v(outp) v(outn)", f"tran {STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}"]
+        for index in range(len(cycles)):
+            middle = START + index * PERIOD + COMPARE + (PERIOD - COMPARE) / 2
+            lines += [f"meas tran outp_{index} find v(outp) at={middle:.6e}",
+                      f"meas tran outn_{index} find v(outn) at={middle:.6e}"]
+        output = self.command("\n".join(lines))
+        values = dict(re.findall(r"^\s*(out[pn]_\d+)\s*=\s*(\S+)", output, re.MULTILINE))
+
         decisions = []
-        for index in range(1, count):
+        for index in range(len(cycles)):
             try:
                 high = float(values[f"outp_{index}"])
                 low = float(values[f"outn_{index}"])
             except (KeyError, ValueError):
-                raise SimulationError(f"{path.name}: no latch output in cycle {index}") from None
+                raise SimulationError(f"round {self.rounds}: no latch output in cycle {index}") from None
             if high > self.vdd / 2 > low:
                 decisions.append(1)
             elif low > self.vdd / 2 > high:
                 decisions.append(0)
             else:
-                raise SimulationError(f"{path.name}: outputs {high:.3f} and {low:.3f} V in cycle {index}")
+                raise SimulationError(
+                    f"round {self.rounds}: outputs {high:.3f} and {low:.3f} V in cycle {index}")
         return decisions
-
-    def read(self, word):
-        if (word, DITHER[0]) not in self.decisions:
-            self.decide(self.speculate(word))
-        return [trim.UPPER_HALF if decision else trim.UPPER_HALF - 1
-                for decision in self.decide([(word, level) for level in DITHER])]
-
-    def speculate(self, word):
-        """Reads of every word the search can ask for near the crossing the survey predicts.
-
-        Each ngspice start costs as much as several decisions, so we simulate the likely
-        path of the bisection in one transient and fall back to single reads on a miss.
-        """
-        words = {word}
-        if self.line is not None:
-            offset, slope = self.line
-            guess = -offset / slope
-            for shift in (-1, 0, 1):
-                words |= set(self.bisection_path(guess + shift))
-            words |= {trim.WORD_LOW, trim.WORD_HIGH}
-        return [(trial, level) for trial in sorted(words) for level in DITHER]
-
-    @staticmethod
-    def bisection_path(crossing):
-        low, high, path = trim.WORD_LOW, trim.WORD_HIGH, []
-        while high - low > 1:
-            middle = (low + high) // 2
-            path.append(middle)
-            if middle < crossing:
-                low = middle
-            else:
-                high = middle
-        return path
-
-    def survey(self):
-        """Coarse thresholds at both ends and the middle of the trim range."""
-        brackets = self.narrow({word: [-SPAN, SPAN] for word in SURVEY_WORDS}, SURVEY_RESOLUTION)
-        middles = {word: (low + high) / 2 for word, (low, high) in brackets.items()}
-        slope = (middles[31] - middles[-31]) / 62
-        if slope <= 0:
-            raise SimulationError("the trim moves the threshold the wrong way")
-        self.line = (middles[0], slope)
 
     def bracket(self, word, low, high):
         """Bracket of the threshold of a word from the decisions simulated so far.
 
-        Decisions a few tens of uV apart near the threshold can disagree (a small memory
-        of the last decision, and the solver's own error). Where 0s and 1s interleave we
-        take the middle of that region and keep its width as the decision spread.
+        Decisions a few uV apart near the threshold can disagree (a small memory of the
+        last decision, and the solver's own error). Where 0s and 1s interleave we take
+        the middle of that region and keep its width as the decision spread.
         """
         tried = [(level, decision) for (trial, level), decision in self.decisions.items()
                  if trial == word and low < level < high]
@@ -201,8 +224,8 @@ class Bench:
         middle = (top_zero + bottom_one) / 2
         return [middle, middle]
 
-    def narrow(self, brackets, resolution, levels=LEVELS):
-        """Narrow brackets of several words at once, each by levels + 1 a run."""
+    def narrow(self, brackets, resolution=RESOLUTION, levels=LEVELS):
+        """Narrow the threshold brackets of several words at once, levels a word a round."""
         brackets = {word: self.bracket(word, *limits) for word, limits in brackets.items()}
         while max(high - low for low, high in brackets.values()) > resolution:
             tests = []
@@ -215,33 +238,221 @@ class Bench:
                 brackets[word] = self.bracket(word, low, high)
         return brackets
 
-    def offsets(self, words, span=SPAN, resolution=RESOLUTION):
-        """Thresholds of several words, each from its own simulated decisions."""
-        brackets = self.narrow({word: [-span, span] for word in words}, resolution)
-        for word, (low, high) in brackets.items():
-            if low <= -span or high >= span:
-                raise SimulationError(f"threshold at word {word} is outside +/-{span * 1e3:.0f} mV")
-        return {word: (low + high) / 2 for word, (low, high) in brackets.items()}
+    def thresholds(self, brackets, resolution=RESOLUTION, levels=LEVELS):
+        """Thresholds (INP - INN where the decision turns) of words within their brackets."""
+        limits = dict(brackets)
+        narrowed = self.narrow(brackets, resolution, levels)
+        for word, (low, high) in narrowed.items():
+            below = low == limits[word][0] and self.decisions.get((word, low)) != 0
+            above = high == limits[word][1] and self.decisions.get((word, high)) != 1
+            if below or above:
+                raise SimulationError(
+                    f"threshold at word {word} is outside {limits[word][0] * 1e3:+.2f} "
+                    f"to {limits[word][1] * 1e3:+.2f} mV")
+        return {word: (low + high) / 2 for word, (low, high) in narrowed.items()}
+
+    def noise_sigma(self, difference):
+        """Input-referred noise of a decision at the given input (an estimate).
+
+        ngspice has no periodic noise analysis, and at the DC balance of the latch the
+        pair sits in triode. We take the pair's white noise from .noise at an
+        integration bias instead, with CLK held at the level where the tail conducts
+        while the reset switches keep DIP at a tenth of the supply and the latch off.
+        The tail current there is below the real one, so the estimate errs high. An
+        integrator of length T passes white noise in a bandwidth of 1/(2T), and T is
+        taken from one transient decision as the time from the clock edge until DIP
+        reaches a third of the supply, where the latch takes over.
+        """
+        self.decide([(0, difference)])
+        inputs = [f"alter @vip[pwl] = {pwl([(0.0, self.vcm + difference / 2), (1.0, self.vcm + difference / 2)])}",
+                  f"alter @vin[pwl] = {pwl([(0.0, self.vcm - difference / 2), (1.0, self.vcm - difference / 2)])}"]
+        clock = [(0.0, 0.0), (START, 0.0), (START + EDGE, self.vdd), (1.0, self.vdd)]
+        lines = inputs + [f"alter @vclk[pwl] = {pwl(clock)}"]
+        for bit in range(TRIM_PINS - 1, -1, -1):
+            lines.append(f"alter @vt{bit}[pwl] = {pwl([(0.0, 0.0), (1.0, 0.0)])}")
+        lines += ["destroy all", "delete all", "save v(clk) v(xdut.dip)",
+                  f"tran {STEP:.1e} {START + COMPARE:.6e} 0 {MAX_STEP:.1e}",
+                  f"meas tran integration trig v(clk) val={self.vdd / 2:.4f} rise=1 "
+                  f"targ v(xdut.dip) val={self.vdd / 3:.4f} rise=1"]
+        values = self.values(self.command("\n".join(lines)), ["integration"])
+        integration = values["integration"]
+        if not 0 < integration < COMPARE:
+            raise SimulationError(f"integration time {integration!r} s is not within the compare phase")
+
+        # Clock level that lets the tail conduct as hard as the reset switches can
+        # still hold DIP near a tenth of the supply, by bisection on the operating
+        # point. Above that level the latch takes over and DIP jumps, so we keep the
+        # highest level found below it.
+        low, high = 0.0, self.vdd
+        for _ in range(BIAS_STEPS):
+            level = (low + high) / 2
+            bias = self.bias(level)
+            if bias["v(xdut.dip)"] < BIAS_DRAIN * self.vdd and bias["v(xdut.lp)"] < self.vdd / 3:
+                low = level
+            else:
+                high = level
+        bias = self.bias(low)
+        if not (BIAS_DRAIN_LEAST * self.vdd < bias["v(xdut.dip)"] < BIAS_DRAIN * self.vdd
+                and bias["v(xdut.lp)"] < self.vdd / 3):
+            raise SimulationError(
+                f"no clock level gives an integration bias (DIP {bias['v(xdut.dip)']:.3f} V, "
+                f"LP {bias['v(xdut.lp)']:.3f} V)")
+
+        lines = ["destroy all",
+                 f"noise v(xdut.dip,xdut.din) vip dec {NOISE_POINTS} {NOISE_START:.1e} {NOISE_STOP:.1e}",
+                 "setplot noise1",
+                 "print inoise_spectrum"]
+        output = self.command("\n".join(lines))
+        densities = [float(value) for value in re.findall(r"^\d+\s+\S+\s+(\S+)\s*$", output, re.MULTILINE)]
+        if len(densities) < NOISE_POINTS:
+            raise SimulationError("the noise run printed no input-referred spectrum")
+        density = float(np.median(densities))
+        sigma = density * math.sqrt(1 / (2 * integration))
+        if not math.isfinite(sigma) or sigma <= 0:
+            raise SimulationError(f"noise estimate {sigma!r} is not a positive number")
+        return sigma
+
+    def bias(self, level):
+        output = self.command(f"alter @vclk[pwl] = {pwl([(0.0, level), (1.0, level)])}\n"
+                              "destroy all\ndelete all\nop\nprint v(xdut.rst) v(xdut.dip) v(xdut.lp)")
+        return self.values(output, ["v(xdut.rst)", "v(xdut.dip)", "v(xdut.lp)"])
+
+    @staticmethod
+    def values(output, names):
+        found = {}
+        for name, value in re.findall(r"^\s*([\w.()]+)\s*=\s*(\S+)", output, re.MULTILINE):
+            try:
+                found[name] = float(value)
+            except ValueError:
+                pass
+        missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+        if missing:
+            raise SimulationError(f"ngspice printed no {', '.join(missing)}")
+        return found
+
+
+class NoisyReader:
+    """The tester's reads of one word: each decision sees the comparator's own noise.
+
+    A read at a word draws one noise value a decision from the run's generator and
+    decides on (draw > threshold of the word). Draws outside the word's simulated
+    bracket need no simulation, and the comparator decides the rest at the drawn
+    inputs themselves, so every read comes from a simulated decision.
+    """
+
+    def __init__(self, comparator, sigma, generator, count=READS):
+        self.comparator = comparator
+        self.sigma = sigma
+        self.generator = generator
+        self.count = count
+
+    def bracket(self, word):
+        return self.comparator.bracket(word, -math.inf, math.inf)
+
+    def predict(self, word):
+        """Threshold of a word on a line through the words bracketed so far."""
+        known = {}
+        for other in {trial for trial, _ in self.comparator.decisions}:
+            low, high = self.bracket(other)
+            if math.isfinite(low) and math.isfinite(high):
+                known[other] = (low + high) / 2
+        if not known:
+            return 0.0
+        if len(known) == 1:
+            (other, threshold), = known.items()
+            return threshold + SLOPE_GUESS * (word - other)
+        words = np.array(sorted(known))
+        slope, offset = np.polyfit(words, [known[other] for other in words], 1)
+        return offset + slope * word
+
+    def __call__(self, word):
+        draws = self.generator.normal(0.0, self.sigma, self.count)
+        low, high = self.bracket(word)
+        inside = sorted(draw for draw in draws if low < draw < high)
+        while inside:
+            if math.isinf(low) and math.isinf(high):
+                # The first decision goes where the line expects every read to agree
+                chosen = [inside[-1] if self.predict(word) > inside[-1] else inside[0]]
+            elif math.isinf(high):
+                chosen = [inside[-1]]
+            elif math.isinf(low):
+                chosen = [inside[0]]
+            else:
+                chosen = [inside[(len(inside) - 1) // 2]]
+            self.comparator.decide([(word, draw) for draw in chosen])
+            low, high = self.bracket(word)
+            inside = [draw for draw in inside if low < draw < high]
+        return [trim.UPPER_HALF if draw >= high else trim.UPPER_HALF - 1 for draw in draws]
+
+
+@dataclass
+class TrimOutcome:
+    word: int
+    balance: float
+    reads: int
+    untrimmed: float
+    residual: float
+    noise_sigma: float
+    decisions: int
+    rounds: int
+    ngspice_runs: int
+
+
+def trim_comparator(header, netlist, folder, seed, vdd, vcm, name="comparator_trim"):
+    """Untrimmed threshold, noise estimate, the tester's search and the residual offset."""
+    comparator = Comparator(header, netlist, folder, vdd, vcm, name=name)
+    try:
+        untrimmed = comparator.thresholds({0: [-SPAN, SPAN]}, UNTRIMMED_RESOLUTION, LEVELS)[0]
+
+        # The noise comes from the nominal comparator at the corner, because a sample's
+        # mismatch can leave one side of the pair nearly off at the integration bias
+        # (input-referred densities a thousand times the nominal ones were seen). The
+        # kit draws the same mismatch again after the second reset.
+        decisions, comparator.decisions = comparator.decisions, {}
+        comparator.command("alterparam mismatch_factor=0\nreset")
+        sigma = comparator.noise_sigma(0.0)
+        comparator.command("alterparam mismatch_factor=1\nreset")
+        comparator.decisions = decisions
+
+        generator = np.random.default_rng(seed)
+        result = trim.search(NoisyReader(comparator, sigma, generator))
+
+        # A word whose reads all agree is bracketed on one side only. The other side
+        # lies within a few steps, and the whole span is the fallback.
+        low, high = comparator.bracket(result.word, -math.inf, math.inf)
+        if math.isinf(low) or math.isinf(high):
+            near = [max(low, high - RESIDUAL_SPAN), min(high, low + RESIDUAL_SPAN)]
+            try:
+                residual = comparator.thresholds({result.word: near}, RESOLUTION, LEVELS)[result.word]
+            except SimulationError:
+                low, high = max(low, -SPAN), min(high, SPAN)
+                residual = comparator.thresholds({result.word: [low, high]}, RESOLUTION, LEVELS)[result.word]
+        else:
+            residual = comparator.thresholds({result.word: [low, high]}, RESOLUTION, LEVELS)[result.word]
+    finally:
+        comparator.close()
+    return TrimOutcome(result.word, result.balance, result.reads, untrimmed, residual, sigma,
+                       len(comparator.decisions), comparator.rounds, Comparator.starts)
+
+
+def environment_trim():
+    """The trim word at the corner and sample that signoff sets in the environment."""
+    return trim_comparator(
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+        int(os.environ["SIGNOFF_SEED"]), float(os.environ["SIGNOFF_VDD"]),
+        float(os.environ["SIGNOFF_VCM"]))
 
 
 def main():
-    bench = Bench()
-    bench.survey()
-    result = trim.search(bench.read)
-    offsets = bench.offsets(sorted(set(REPORTED_WORDS.values()) | {result.word}))
-    residual = offsets[result.word]
-
-    step = (offsets[31] - offsets[-31]) / 62
-    print(f"trim_word = {result.word}")
-    print(f"trim_balance = {result.balance:.4f}")
-    print(f"vos_trimmed_abs_mv = {abs(residual) * 1e3:.4f}")
-    print(f"vos_untrimmed_mv = {offsets[0] * 1e3:.4f}")
-    for name, word in REPORTED_WORDS.items():
-        print(f"vos_word_{name}_mv = {offsets[word] * 1e3:.4f}")
-    print(f"trim_step_mv = {step * 1e3:.4f}")
-    print(f"trim_range_mv = {min(offsets[31] - offsets[0], offsets[0] - offsets[-31]) * 1e3:.4f}")
-    print(f"decision_spread_mv = {bench.spread * 1e3:.4f}")
-    print(f"ngspice_runs = {bench.runs}")
+    outcome = environment_trim()
+    print(f"trim_word = {outcome.word}")
+    print(f"trim_balance = {outcome.balance:.4f}")
+    print(f"trim_reads = {outcome.reads}")
+    print(f"vos_trimmed_abs_mv = {abs(outcome.residual) * 1e3:.4f}")
+    print(f"vos_untrimmed_mv = {outcome.untrimmed * 1e3:.4f}")
+    print(f"noise_sigma_mv = {outcome.noise_sigma * 1e3:.4f}")
+    print(f"decisions = {outcome.decisions}")
+    print(f"ngspice_runs = {outcome.ngspice_runs}")
 
 
 if __name__ == "__main__":

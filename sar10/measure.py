@@ -1,4 +1,5 @@
 """Converter figures from output codes: spectrum, endpoint linearity and DNL."""
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -38,7 +39,17 @@ class Dnl:
     missing_codes: int
 
 
+# Coherence test: a record is refused when the best-fitting frequency sits off its
+# cycle count by more than COHERENCE_BINS and fits significantly better there
+# (F ratio of the two residuals above COHERENCE_F, about five sigma). The test
+# scales with the record's own noise, so a noisy but coherent record passes.
+COHERENCE_BINS = 2e-4
+COHERENCE_F = 25.0
+
+
 def _vector(values, minimum, what):
+    if np.iscomplexobj(values) or any(isinstance(value, complex) for value in np.ravel(values)):
+        raise ValueError(f"{what}: complex values")
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
@@ -66,20 +77,73 @@ def _folded_bin(harmonic, signal_bin, length):
     return length - folded if folded > length // 2 else folded
 
 
-def spectrum(record, harmonics=5):
-    """Figures of a coherently sampled sine, with a rectangular window."""
+def _fitted_cycles(samples, cycles, harmonics):
+    """Cycle count of the periodic signal that best fits the record, within half a bin.
+
+    The fit carries the harmonics too, because a distorted record fitted with its
+    fundamental alone pulls the frequency off by more than the test allows.
+    """
+    index = np.arange(samples.size)
+
+    def residual(trial):
+        phase = 2 * np.pi * trial * index / samples.size
+        columns = [np.ones(samples.size)]
+        for order in range(1, harmonics + 1):
+            columns += [np.sin(order * phase), np.cos(order * phase)]
+        basis = np.column_stack(columns)
+        _, error, _, _ = np.linalg.lstsq(basis, samples, rcond=None)
+        return float(error[0]) if error.size else 0.0
+
+    low, high = cycles - 0.5, cycles + 0.5
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if residual(left) < residual(right):
+            high = right
+        else:
+            low = left
+    best = 0.5 * (low + high)
+    freedom = samples.size - 2 * harmonics - 2
+    fitted = max(residual(best), 1e-30)
+    return best, (residual(cycles) - fitted) / (fitted / freedom)
+
+
+def spectrum(record, cycles, length=None, harmonics=5):
+    """Figures of a coherently sampled sine of `cycles` periods, rectangular window.
+
+    The record must hold `length` samples (when given), a cycle count prime to
+    its length and below Nyquist, and a sine at exactly that count.
+    """
     samples = _vector(record, 16, "spectrum record")
-    length = samples.size
+    size = samples.size
+    if length is not None and size != length:
+        raise ValueError(f"spectrum record: {size} samples, {length} asked for")
+    if not isinstance(cycles, (int, np.integer)) or isinstance(cycles, bool):
+        raise ValueError(f"spectrum record: cycle count {cycles!r} is not a whole number")
+    if not 0 < cycles < size / 2:
+        raise ValueError(f"spectrum record: {cycles} cycles in {size} samples is not below Nyquist")
+    if math.gcd(int(cycles), size) != 1:
+        raise ValueError(f"spectrum record: {cycles} cycles share a factor with {size} samples, "
+                         "so the record repeats codes and hides the quantization noise")
+
     power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
 
     # one-sided power: every bin but DC and Nyquist stands for two
-    power[1:(length + 1) // 2] *= 2
+    power[1:(size + 1) // 2] *= 2
     power[0] = 0.0
     total = power.sum()
     signal_bin = int(np.argmax(power))
     signal = power[signal_bin]
-    if signal_bin == 0 or signal <= 0 or signal < 0.5 * total:
+    if signal <= 0 or signal < 0.5 * total:
         raise ValueError("spectrum record: no dominant sine")
+    if signal_bin != cycles:
+        raise ValueError(f"spectrum record: signal in bin {signal_bin}, {cycles} expected")
+    best, ratio = _fitted_cycles(samples, cycles, harmonics)
+    drift = abs(best - cycles)
+    if drift > COHERENCE_BINS and ratio > COHERENCE_F:
+        raise ValueError(f"spectrum record: the sine is {drift:.3f} bins off its cycle count, "
+                         "so the record is not coherent")
 
     floor = signal * 1e-20
     rest = max(total - signal, floor)
@@ -87,7 +151,7 @@ def spectrum(record, harmonics=5):
     others[signal_bin] = 0.0
     spur = max(others.max(), floor)
 
-    harmonic_bins = {_folded_bin(k, signal_bin, length) for k in range(2, harmonics + 1)}
+    harmonic_bins = {_folded_bin(k, signal_bin, size) for k in range(2, harmonics + 1)}
     harmonic_bins -= {0, signal_bin}
     distortion = max(sum(power[b] for b in harmonic_bins), floor)
     noise = max(rest - distortion, floor)
@@ -103,12 +167,18 @@ def spectrum(record, harmonics=5):
     )
 
 
-def sine_spectrum(codes):
+def sine_spectrum(codes, cycles, length=None):
     """Spectrum of converter codes. A clipped record is refused."""
     values = _codes(codes, 16, "sine codes")
     if np.any((values == 0) | (values == CODES - 1)):
         raise ValueError("sine codes: the record holds code 0 or 1023, so the sine clipped")
-    return spectrum(values)
+    return spectrum(values, cycles, length)
+
+
+def ideal_codes(volts):
+    """Codes of an ideal 10-bit quantizer, offset binary, 0 at -full scale."""
+    values = _vector(volts, 1, "quantizer inputs")
+    return np.clip(np.floor(values / LSB_V + CODES / 2), 0, CODES - 1).astype(int)
 
 
 def endpoint_linearity(inputs_v, codes):
@@ -117,15 +187,19 @@ def endpoint_linearity(inputs_v, codes):
     values = _codes(codes, 3, "DC codes").astype(float)
     if volts.size != values.size:
         raise ValueError("DC inputs and codes differ in length")
-    order = np.argsort(volts)
-    volts, values = volts[order], values[order]
-    if volts[-1] - volts[0] <= 0 or values[-1] == values[0]:
-        raise ValueError("DC inputs: end points do not span a range")
+    if np.unique(volts).size != volts.size:
+        raise ValueError("DC inputs: an input is repeated")
+    if np.any((values == 0) | (values == CODES - 1)):
+        raise ValueError("DC codes: a code at 0 or 1023 may be clipped and cannot be fitted")
 
-    slope = (values[-1] - values[0]) / (volts[-1] - volts[0])
-    line = values[0] + slope * (volts - volts[0])
+    # end points by input, errors in the caller's order
+    low, high = int(np.argmin(volts)), int(np.argmax(volts))
+    if values[high] == values[low]:
+        raise ValueError("DC inputs: end points do not span a range")
+    slope = (values[high] - values[low]) / (volts[high] - volts[low])
+    line = values[low] + slope * (volts - volts[low])
     inl = values - line
-    offset = values[0] + slope * (0.0 - volts[0]) - MID_CODE
+    offset = values[low] + slope * (0.0 - volts[low]) - MID_CODE
     return Linearity(
         inl_max_lsb=float(np.max(np.abs(inl))),
         inl_lsb=inl,
@@ -139,6 +213,9 @@ def histogram_dnl(codes, sine=False):
     """DNL and INL from a ramp or sine histogram. End codes are left out."""
     values = _codes(codes, 4 * CODES, "histogram codes")
     counts = np.bincount(values, minlength=CODES).astype(float)
+    if counts[0] == 0 or counts[-1] == 0:
+        raise ValueError("histogram codes: the record does not reach both end codes, "
+                         "so the outer transitions are unknown")
     inner = counts[1:-1]
     if inner.sum() <= 0:
         raise ValueError("histogram codes: no hits inside the end codes")

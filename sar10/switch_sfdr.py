@@ -5,11 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
+from sar10 import stress
 from sar10.measure import spectrum
 
 SAMPLES = 64
+CYCLES = 31
 PERIOD_S = 2e-6
 FIRST_READ_S = 3e-6  # 1 us into the second hold; the first is skipped
+DECK = Path("benches") / "switch_sfdr.sp"
 
 
 def held_samples(path):
@@ -26,13 +29,13 @@ def held_samples(path):
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "switch_sfdr.dat"
-    result = spectrum(held_samples(path))
-    if result.signal_bin != 31:
-        raise ValueError(f"signal in bin {result.signal_bin}, expected 31")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    result = spectrum(held_samples(folder / "switch_sfdr.dat"), CYCLES, length=SAMPLES)
     print(f"sfdr_db = {result.sfdr_db:.2f}")
     print(f"sndr_db = {result.sndr_db:.2f}")
     print(f"thd_db = {result.thd_db:.2f}")
+    for line in stress.report(DECK, folder / "switch_sfdr_nodes.raw"):
+        print(line)
 
 
 if __name__ == "__main__":

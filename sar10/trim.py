@@ -5,9 +5,15 @@ from dataclasses import dataclass
 
 CODES = 1024
 UPPER_HALF = CODES // 2
-WORD_LOW = -31
-WORD_HIGH = 31
-MINIMUM_READS = 1
+MAGNITUDE_BITS = 7
+WORD_HIGH = (1 << MAGNITUDE_BITS) - 1
+WORD_LOW = -WORD_HIGH
+
+# Reads a word at the least. The reads of the two words around the threshold differ
+# only through the comparator's own noise, and a balance taken over 32 reads still
+# has the right sign for a threshold half a noise sigma from zero in about 98% of
+# cases, where 8 reads manage about 80%.
+MINIMUM_READS = 32
 
 
 class TrimError(Exception):
@@ -22,11 +28,11 @@ class TrimResult:
 
 
 def word_pins(word):
-    """TRIM5..TRIM0 levels for a sign-magnitude word."""
-    if not isinstance(word, int) or not WORD_LOW <= word <= WORD_HIGH:
+    """TRIM7..TRIM0 levels for a sign-magnitude word, the sign first."""
+    if isinstance(word, bool) or not isinstance(word, int) or not WORD_LOW <= word <= WORD_HIGH:
         raise TrimError(f"trim word {word!r} outside {WORD_LOW} to {WORD_HIGH}")
     magnitude = abs(word)
-    return (int(word < 0),) + tuple((magnitude >> bit) & 1 for bit in range(4, -1, -1))
+    return (int(word < 0),) + tuple((magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS - 1, -1, -1))
 
 
 def balance(codes, minimum=MINIMUM_READS):
@@ -35,6 +41,8 @@ def balance(codes, minimum=MINIMUM_READS):
         values = list(codes)
     except TypeError:
         raise TrimError("the reader returned no sequence of codes") from None
+    if not values:
+        raise TrimError("the reader returned no codes")
     if len(values) < minimum:
         raise TrimError(f"the reader returned {len(values)} codes, at least {minimum} needed")
     upper = lower = 0
@@ -52,6 +60,17 @@ def balance(codes, minimum=MINIMUM_READS):
 
 def search(read, low=WORD_LOW, high=WORD_HIGH, minimum=MINIMUM_READS):
     """Bisect the word on the sign of the balance, which falls as the word grows."""
+    if isinstance(minimum, bool) or not isinstance(minimum, int) or minimum < 1:
+        raise TrimError(f"a minimum of {minimum!r} reads a word reads nothing")
+    if minimum < MINIMUM_READS:
+        raise TrimError(
+            f"a minimum of {minimum} reads a word cannot tell neighbouring words apart "
+            f"through the comparator noise, at least {MINIMUM_READS} are needed")
+    for bound in (low, high):
+        if isinstance(bound, bool) or not isinstance(bound, int) or not WORD_LOW <= bound <= WORD_HIGH:
+            raise TrimError(f"search bound {bound!r} outside the pins' range {WORD_LOW} to {WORD_HIGH}")
+    if low >= high:
+        raise TrimError(f"search bounds {low} and {high} hold no range")
     cache = {}
 
     def measure(word):

@@ -24,17 +24,17 @@ def converter_reader(threshold_at_zero_word, noise_lsb=0.0, reads=200, seed=7, d
 def test_noisy_tester_finds_the_nearest_word(residual):
     read, threshold = converter_reader(residual - STEP_LSB * 9, noise_lsb=0.15)
     result = trim.search(read)
-    best = min(range(-31, 32), key=lambda word: abs(threshold(word)))
+    best = min(range(trim.WORD_LOW, trim.WORD_HIGH + 1), key=lambda word: abs(threshold(word)))
     assert result.word == best
     assert abs(threshold(result.word)) <= STEP_LSB / 2 + 1e-9
 
 
-@pytest.mark.parametrize("offset_lsb", [-17.0, +11.3])
+@pytest.mark.parametrize("offset_lsb", [-75.0, -17.0, +11.3, +74.5])
 def test_search_reaches_both_ends_of_the_range(offset_lsb):
     read, threshold = converter_reader(offset_lsb, noise_lsb=0.15)
     result = trim.search(read)
     assert abs(threshold(result.word)) <= STEP_LSB / 2 + 0.05
-    assert result.reads <= 9
+    assert result.reads <= 11
 
 
 def test_tie_at_511_5_is_kept():
@@ -52,9 +52,10 @@ def test_reversed_trim_fails():
         trim.search(read)
 
 
-def test_offset_beyond_the_range_fails():
-    read, _ = converter_reader(STEP_LSB * 40)
-    with pytest.raises(trim.TrimError):
+@pytest.mark.parametrize("words", [+130, -130])
+def test_offset_beyond_the_range_fails(words):
+    read, _ = converter_reader(STEP_LSB * words)
+    with pytest.raises(trim.TrimError, match="outside the trim range"):
         trim.search(read)
 
 
@@ -66,22 +67,63 @@ def test_empty_or_garbled_reads_fail(codes):
 
 
 def test_numpy_codes_are_read():
-    assert trim.balance(np.array([511, 512, 512, 513])) == 0.5
+    assert trim.balance(np.array([511, 512, 512, 513]), minimum=1) == 0.5
+
+
+def test_balance_sign_and_scale():
+    assert trim.balance([511, 511, 511, 512], minimum=1) == -0.5
+    assert trim.balance([512, 512, 512, 511], minimum=1) == 0.5
 
 
 def test_short_read_fails():
-    with pytest.raises(trim.TrimError, match="at least 16"):
-        trim.search(lambda word: [511] * 8, minimum=16)
+    with pytest.raises(trim.TrimError, match=f"at least {trim.MINIMUM_READS}"):
+        trim.search(lambda word: [511] * 8)
 
 
-@pytest.mark.parametrize("word, pins", [(0, (0, 0, 0, 0, 0, 0)), (5, (0, 0, 0, 1, 0, 1)),
-                                        (-5, (1, 0, 0, 1, 0, 1)), (31, (0, 1, 1, 1, 1, 1)),
-                                        (-16, (1, 1, 0, 0, 0, 0))])
+def test_reader_with_no_reads_fails():
+    with pytest.raises(trim.TrimError, match="no codes"):
+        trim.search(lambda word: [])
+
+
+@pytest.mark.parametrize("minimum", [1, 8, trim.MINIMUM_READS - 1])
+def test_minimum_below_what_noisy_reads_need_fails(minimum):
+    read, _ = converter_reader(0.3, noise_lsb=0.15)
+    with pytest.raises(trim.TrimError, match="cannot tell neighbouring words apart"):
+        trim.search(read, minimum=minimum)
+
+
+@pytest.mark.parametrize("minimum", [0, -4, 32.0, None])
+def test_minimum_of_no_reads_fails(minimum):
+    read, _ = converter_reader(0.3, noise_lsb=0.15)
+    with pytest.raises(trim.TrimError, match="reads nothing"):
+        trim.search(read, minimum=minimum)
+
+
+@pytest.mark.parametrize("low, high", [(-128, 127), (-127, 128), (-200, 0), (5, 5), (10, -10),
+                                       (-127.0, 127), (-127, True)])
+def test_bounds_outside_the_pins_fail(low, high):
+    read, _ = converter_reader(0.3, noise_lsb=0.15)
+    with pytest.raises(trim.TrimError, match="bound"):
+        trim.search(read, low=low, high=high)
+
+
+def test_narrower_bounds_are_searched():
+    read, threshold = converter_reader(-20 * STEP_LSB + 0.1, noise_lsb=0.15)
+    result = trim.search(read, low=0, high=40)
+    assert result.word == 20
+
+
+@pytest.mark.parametrize("word, pins", [(0, (0, 0, 0, 0, 0, 0, 0, 0)),
+                                        (5, (0, 0, 0, 0, 0, 1, 0, 1)),
+                                        (-5, (1, 0, 0, 0, 0, 1, 0, 1)),
+                                        (127, (0, 1, 1, 1, 1, 1, 1, 1)),
+                                        (-64, (1, 1, 0, 0, 0, 0, 0, 0)),
+                                        (63, (0, 0, 1, 1, 1, 1, 1, 1))])
 def test_word_pins(word, pins):
     assert trim.word_pins(word) == pins
 
 
-@pytest.mark.parametrize("word", [32, -32, 1.0])
+@pytest.mark.parametrize("word", [128, -128, 1.0, True])
 def test_word_outside_the_range_fails(word):
     with pytest.raises(trim.TrimError):
         trim.word_pins(word)

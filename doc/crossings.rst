@@ -1,0 +1,357 @@
+Crossing runs
+=============
+
+The sign-off corners pair the slow process with 1.7 V and -40 C, and the fast
+process with 1.9 V and 85 C. The supply and temperature ranges allow other
+combinations, and the passives can sit at the opposite corner to the
+transistors. Before the corners count as closed we run the shortest bench of
+each block once at those crossings, hold a production trim word over
+temperature and supply, and leave the switch idle with EN low for 1 ms.
+
+None of this runs in CI. ``make crossings`` runs ``signoff run`` on
+``crossings/sar10_crossings.toml`` with two cores (``CROSSINGS_JOBS``), prints
+the verdict, and writes ``build/crossings/summary.md`` and every printed figure
+to ``build/crossings/figures.csv``. The target fails when a row fails or a run
+gives no value. The block benches are the sign-off decks, judged against the
+same limits as the sign-off rows.
+
+Corners
+-------
+
+Every corner sets VREFP = 1.2 V and VCM = 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+     - Benches
+   * - slow_cold
+     - ss
+     - 1.7 V
+     - -40 C
+     - high
+     - block benches
+   * - fast_hot_low
+     - ff
+     - 1.7 V
+     - 85 C
+     - low
+     - block benches, EN-low run
+   * - ss_low_passives
+     - ss
+     - 1.7 V
+     - -40 C
+     - low
+     - block benches, array
+   * - ff_high_passives
+     - ff
+     - 1.9 V
+     - 85 C
+     - high
+     - block benches, array
+   * - ff_hot
+     - ff
+     - 1.9 V
+     - 85 C
+     - low
+     - EN-low run
+   * - trim_tt, trim_ss, trim_ff
+     - tt, ss, ff
+     - 1.8 V
+     - 27 C
+     - nominal, high, low
+     - trim drift
+
+Block benches
+-------------
+
+Each row below is the sign-off row of the same name, with the same limit. The
+switch and the comparator are schematics, and every bench that holds the array
+simulates its extraction. Every figure in this page comes from one
+``signoff run -j 2 crossings/sar10_crossings.toml`` unless a note says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - ss_low_passives
+     - ff_high_passives
+   * - decision_time
+     - ≤ 20 ns
+     - 5.91 ns
+     - 3.58 ns
+     - 5.46 ns
+     - 3.31 ns
+   * - trim_step
+     - ≤ 1.2 mV
+     - 0.375 mV
+     - 0.763 mV
+     - 0.375 mV
+     - 0.813 mV (1)
+   * - trim_range
+     - ≥ 32 mV
+     - 37.0 mV
+     - 72.6 mV
+     - 37.4 mV
+     - 77.7 mV (1)
+   * - switch_sfdr
+     - ≥ 68 dB
+     - 98.82 dB
+     - 105.92 dB
+     - 98.15 dB
+     - 108.70 dB
+   * - switch_startup
+     - ≤ 2 cycles
+     - 0.44
+     - 0.43
+     - 0.43
+     - 0.43
+   * - switch_stress
+     - ≤ 1.95 V
+     - 1.734 V
+     - 1.711 V
+     - 1.734 V
+     - 1.910 V
+   * - switch_channel_change_stress
+     - ≤ 1.95 V
+     - 1.734 V
+     - 1.711 V
+     - 1.734 V
+     - 1.910 V
+   * - switch_powerdown_track_stress
+     - ≤ 1.95 V
+     - 1.700 V
+     - 1.700 V
+     - 1.700 V
+     - 1.900 V
+   * - switch_stress_sine
+     - ≤ 1.95 V
+     - 1.735 V
+     - 1.713 V
+     - 1.735 V
+     - 1.912 V
+   * - weight_error_rss
+     - ≤ 0.085 LSB
+     -
+     -
+     - 0.0111 LSB
+     - 0.0077 LSB
+
+(1) From a rerun of that corner alone, ``signoff sim -j 1
+crossings/sar10_crossings.toml comparator_trim_dac --corner ff_high_passives``
+(591 s). In the whole run it passed the bench's old 10 minute limit while the
+machine was fully loaded. The limit is now 20 minutes.
+
+The switch meets every row at every crossing. Its thin-oxide stress follows
+the supply, and the worst case is ff_high_passives at 1.91 V, the same 1.9 V
+supply as ff_hot. The 5 V devices in the switch see up to 2.98 V there. With the
+supply at 1.7 V the sampling switch still has 1.52 to 1.58 V of gate drive at
+the end of the first track, and the SFDR stays above 98 dB.
+
+The comparator decides within 5.91 ns at slow_cold and meets its trim rows at
+every crossing. The trim step is largest at ff_high_passives (0.813 mV), where
+the fast process and the heat raise the pair's I/gm, and the range is smallest
+at slow_cold (37.0 mV). The bench also prints the comparator's noise estimate,
+which came out at 3.45 mV (slow_cold), 0.53 mV (fast_hot_low), 3.67 mV
+(ss_low_passives) and 0.42 mV (ff_high_passives) against the 0.35 mV budget.
+The same estimate grades the reads of the trim search below.
+
+The array has no supply, so only the capacitor corner reaches it. Its weights
+at ss_low_passives and ff_high_passives are the ones the array configuration
+finds at ff_hot and ss_cold. The unit measures 8.18 fF with the capacitors low
+and 11.90 fF with them high.
+
+One-pass trim
+-------------
+
+Production trims once, at 27 C and 1.8 V. The ``trim_drift`` bench runs the
+comparator-alone search of ``comparator_trim`` at 27 C and 1.8 V on each
+process corner, with three mismatch samples a corner, and then holds that word
+and finds the threshold again by bisection on the input at -40 C and 85 C (at
+1.8 V) and at 1.7 V and 1.9 V (at 27 C). Each condition runs in its own ngspice
+process from the corner's header with the temperature and supply replaced. The
+word is measured once more at 27 C and 1.8 V in the same way, and the bench
+fails if the two thresholds differ by more than 80 uV, because the new process
+would then have drawn another mismatch sample. They agreed within 51 uV.
+
+The table gives each residual at 27 C and 1.8 V and the change from it at each
+end of the ranges, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Word
+     - Untrimmed
+     - Residual
+     - -40 C
+     - 85 C
+     - 1.7 V
+     - 1.9 V
+   * - trim_tt sample 1
+     - +15
+     - -4.19
+     - +4.38
+     - -0.71
+     - -0.08
+     - -0.65
+     - +0.51
+   * - trim_tt sample 2
+     - -4
+     - +0.63
+     - -1.81
+     - +0.57
+     - -0.38
+     - +0.22
+     - -0.18
+   * - trim_ss sample 1
+     - +15
+     - -3.81
+     - +3.28
+     - -0.74
+     - +0.16
+     - -0.61
+     - +0.51
+   * - trim_ss sample 2
+     - -6
+     - +0.63
+     - -2.24
+     - +0.75
+     - -0.47
+     - +0.33
+     - -0.28
+   * - trim_ff sample 1
+     - +15
+     - -4.56
+     - +5.61
+     - -0.68
+     - -0.41
+     - -0.64
+     - +0.43
+   * - trim_ff sample 2
+     - -2
+     - +0.38
+     - -0.98
+     - +0.38
+     - -0.25
+     - +0.12
+     - -0.11
+   * - trim_ff sample 3
+     - -40
+     - -7.81
+     - -33.65
+     - +3.55
+     - -2.59
+     - +1.75
+     - -1.60
+
+Sample 3 at trim_tt and at trim_ss gave no word. The search found the balance
+at -0.25 at word -127 and at 0 at word +127 and stopped.
+
+The residuals at 27 C and 1.8 V are not those of a good search. In this run the
+comparator's noise estimate came out at 4 to 533 mV against the 0.35 mV budget,
+so the reads were graded by that noise and the search stopped far from the
+threshold (word -40 for a die whose best word is near +22). The changes over
+temperature and supply depend only on the word held, so they stand.
+
+The largest change is at -40 C in every run, and it takes the opposite sign to
+the word. Words from -6 to +15 moved by 0.38 to 0.75 mV, and word -40 by
+3.55 mV. We think the cause is that the trim step follows the pair's I/gm,
+which falls in the cold, while the mismatch offset that the word cancels
+changes far less. Going by the word -40 run (about 0.09 mV a word), a die with
+an untrimmed offset near 8 mV (word near 22) would move by about 2 mV at
+-40 C, more than the 1.5 mV limit before any residual is added. A run with a
+working noise estimate and words spread over the range is needed to confirm
+this.
+
+EN low for 1 ms
+---------------
+
+With EN low the logic holds SAMPLE low, so the switch is off and its boost
+capacitor is recharged with no clock. ``benches/crossing_switch_idle.sp`` runs
+one side's switch on the extracted array. It samples 0 V, holds SAMPLE low for
+1 ms while the input moves to 1.2 V, and then gives the six-cycle track of
+750 ns that the logic runs after EN rises, followed by three conversions. At
+the end of the first track it compares the gate drive with that of the third
+track and the top plate with the input. Nothing switches during the idle
+millisecond, so the print step is 0.5 us and ngspice takes long steps there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_hot
+     - fast_hot_low
+   * - Gate drive at the end of the first track, share of settled
+     - ≥ 0.95
+     - 1.006
+     - 1.007
+   * - Top plate against the input at the end of the first track
+     - ≤ 0.117 mV
+     - 0.14 uV
+     - 0.13 uV
+   * - Boost capacitor voltage lost over the idle millisecond
+     -
+     - 0
+     - 0
+   * - Top plate drift over the idle millisecond
+     -
+     - +9.8 mV
+     - +9.4 mV
+
+The limit on the top plate is 0.1 LSB on one side. The first track carries the
+plate across the full 1.2 V and still settles to well under a microvolt. The
+boost capacitor loses nothing that the run resolves, because it stays on its
+recharge path for the whole idle time. The top plate leaks by under 10 mV in
+the millisecond, which the first track removes.
+
+Run time
+--------
+
+The run took 3,002 s on two cores with the machine shared. Times are per run,
+from the run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - trim_drift
+     - 9
+     - 475 s
+     - 3,005 s
+   * - comparator_trim_dac
+     - 4
+     - 587 s
+     - 1,664 s
+   * - comparator_delay
+     - 4
+     - 121 s
+     - 455 s
+   * - switch_startup
+     - 4
+     - 48 s
+     - 181 s
+   * - switch_sfdr
+     - 4
+     - 22 s
+     - 73 s
+   * - switch_idle
+     - 2
+     - 2 s
+     - 3 s
+   * - cdac_weights
+     - 2
+     - 1 s
+     - 1 s

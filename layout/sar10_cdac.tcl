@@ -1,0 +1,286 @@
+# SAR10 binary MIM array, one side, drawn from the kit's cap_mim_m3_1 unit
+
+set out_dir build/layout
+set pitch_x 5.00
+set pitch_y 3.54
+set cols 32
+set rows 16
+set bits {C8 C7 C6 C5 C4 C3 C2 C1 C0 BD}
+array set net {C8 B8 C7 B7 C6 B6 C5 B5 C4 B4 C3 B3 C2 B2 C1 B1 C0 B0 BD BD}
+array set units {C8 256 C7 128 C6 64 C5 32 C4 16 C3 8 C2 4 C1 2 C0 1 BD 1}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+proc site_x {col} { expr {$col * $::pitch_x} }
+proc site_y {row} { expr {$row * $::pitch_y} }
+
+# Unit cell
+# In batch mode gencell makes the cell but cannot place it, so the cell is
+# found by its generated name and every copy comes from getcell.
+load sar10_cdac
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unitcap w 2 l 2 nx 1 ny 1
+set unit ""
+foreach name [cellname list allcells] {
+    if {[string match sky130_fd_pr__cap_mim_m3_1_* $name]} { set unit $name }
+}
+if {$unit eq ""} { error "the MIM generator made no cell" }
+load sar10_cdac
+box values 0 0 0 0
+
+# Interior sites, paired through the array centre
+# A pair is a site in the lower half and its mirror (col, row) -> (33 - col, 17 - row).
+proc mirror {site} {
+    lassign $site col row
+    list [expr {$::cols + 1 - $col}] [expr {$::rows + 1 - $row}]
+}
+
+set ring_pairs {}
+for {set row [expr {$rows / 2}]} {$row >= 2} {incr row -1} { lappend ring_pairs [list 1 $row] }
+for {set col 1} {$col <= $cols} {incr col} { lappend ring_pairs [list $col 1] }
+for {set row 2} {$row <= $rows / 2} {incr row} { lappend ring_pairs [list $cols $row] }
+
+# Sites next to the ring, shared out by weight
+# Units there see a dummy on one side, so each bit takes its binary share of
+# them, rounded to whole pairs.
+set ring_total [expr {2 * [llength $ring_pairs]}]
+set shared 0
+foreach bit $bits {
+    set ring_target($bit) [expr {round($ring_total * $units($bit) / 1024.0)}]
+    if {$bit in {C0 BD}} { set ring_target($bit) 0 }
+    set inner_target($bit) [expr {$units($bit) / 2 - $ring_target($bit)}]
+    incr shared $ring_target($bit)
+}
+if {2 * $shared != $ring_total} { error "ring shares add up to [expr {2 * $shared}] of $ring_total sites" }
+
+# Deal a list of pair sites, each to the bit furthest behind its target
+proc deal {sites targets_name} {
+    upvar $targets_name target
+    foreach bit $::bits { set taken($bit) 0 }
+    set placed {}
+    foreach site $sites {
+        set best ""
+        foreach bit $::bits {
+            if {$taken($bit) >= $target($bit)} continue
+            set ratio [expr {double($taken($bit)) / $target($bit)}]
+            if {$best eq "" || $ratio < $best_ratio} {
+                set best $bit
+                set best_ratio $ratio
+            }
+        }
+        if {$best eq ""} { error "more sites than units" }
+        incr taken($best)
+        lappend placed $site $best
+    }
+    foreach bit $::bits {
+        if {$taken($bit) != $target($bit)} { error "$bit got $taken($bit) of $target($bit) pairs" }
+    }
+    return $placed
+}
+
+foreach {site bit} [deal $ring_pairs ring_target] {
+    set owner($site) $bit
+    set owner([mirror $site]) $bit
+}
+
+# Centre: C0 and BD share one pair, C1 takes the next
+set centre_col [expr {$cols / 2}]
+set centre_row [expr {$rows / 2}]
+set owner([list $centre_col $centre_row]) C0
+set owner([mirror [list $centre_col $centre_row]]) BD
+set owner([list [expr {$centre_col + 1}] $centre_row]) C1
+set owner([mirror [list [expr {$centre_col + 1}] $centre_row]]) C1
+set inner_target(C0) 0
+set inner_target(BD) 0
+set inner_target(C1) 0
+
+# Remaining pairs by distance from the centre
+set inner_sites {}
+for {set row 2} {$row <= $rows / 2} {incr row} {
+    for {set col 2} {$col < $cols} {incr col} {
+        set site [list $col $row]
+        if {[info exists owner($site)]} continue
+        set distance [expr {hypot($col - ($cols + 1) / 2.0, $row - ($rows + 1) / 2.0)}]
+        lappend inner_sites [list $distance $col $row]
+    }
+}
+set ordered {}
+foreach entry [lsort -real -index 0 [lsort -integer -index 1 $inner_sites]] {
+    lappend ordered [lrange $entry 1 2]
+}
+foreach {site bit} [deal $ordered inner_target] {
+    set owner($site) $bit
+    set owner([mirror $site]) $bit
+}
+
+foreach bit $bits { set count($bit) 0 }
+foreach site [array names owner] { incr count($owner($site)) }
+foreach bit $bits {
+    if {$count($bit) != $units($bit)} { error "$bit has $count($bit) units, not $units($bit)" }
+}
+
+# Units, ring included
+# Even columns are mirrored, so bottom-plate pads face each other and top
+# plates face each other. A unit next to a side dummy then loses no coupling
+# between its pad and a neighbour's top plate.
+proc flip {col} { expr {$col % 2 == 0 ? -1 : 1} }
+
+proc local_rect {layer col row xa ya xb yb} {
+    set x0 [site_x $col]
+    set y0 [site_y $row]
+    set s [flip $col]
+    set x1 [expr {$x0 + $s * $xa}]
+    set x2 [expr {$x0 + $s * $xb}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y0 + $ya}] [expr {max($x1, $x2)}] [expr {$y0 + $yb}]
+}
+
+for {set col 0} {$col <= $cols + 1} {incr col} {
+    for {set row 0} {$row <= $rows + 1} {incr row} {
+        box position [site_x $col]um [site_y $row]um
+        if {[flip $col] < 0} {
+            getcell $unit h child 0 0
+        } else {
+            getcell $unit child 0 0
+        }
+    }
+}
+
+# Bit buses
+# One metal 1 track a bit in each column that holds the bit, running from the
+# bus below the ring to the bit's last unit in the column. Plates and grounded
+# metal 2 cover every track, because a track in sight of TOP adds the same
+# capacitance to every bit and so shifts the small bits most.
+set track_first -1.50
+set track_pitch 0.37
+set bus_top -3.44
+set bus_pitch 0.70
+set bus_half 0.25
+set bus_west -1.93
+set bus_east [expr {[site_x [expr {$cols + 1}]] + 1.93}]
+
+for {set k 0} {$k < [llength $bits]} {incr k} {
+    set bus_y($k) [expr {$bus_top - $bus_half - $k * $bus_pitch}]
+    rect metal2 $bus_west [expr {$bus_y($k) - $bus_half}] $bus_east [expr {$bus_y($k) + $bus_half}]
+}
+
+foreach site [array names owner] {
+    lassign $site col row
+    set k [lsearch $bits $owner($site)]
+    if {![info exists last_row($col,$k)] || $row > $last_row($col,$k)} { set last_row($col,$k) $row }
+}
+foreach key [array names last_row] {
+    lassign [split $key ,] col k
+    set x [expr {$track_first + $k * $track_pitch}]
+    set low [expr {$bus_y($k) - [site_y 0]}]
+    local_rect metal1 $col 0 [expr {$x - 0.07}] [expr {$low - 0.13}] [expr {$x + 0.07}] [expr {[site_y $last_row($key)] + 0.13}]
+    local_rect metal1 $col 0 [expr {$x - 0.16}] [expr {$low - 0.16}] [expr {$x + 0.16}] [expr {$low + 0.16}]
+    local_rect via1 $col 0 [expr {$x - 0.13}] [expr {$low - 0.13}] [expr {$x + 0.13}] [expr {$low + 0.13}]
+}
+
+# Active units: plate down to its track
+foreach site [array names owner] {
+    lassign $site col row
+    set x [expr {$track_first + [lsearch $bits $owner($site)] * $track_pitch}]
+    local_rect via2 $col $row 0.50 -0.14 0.78 0.14
+    local_rect metal2 $col $row [expr {min($x - 0.16, 0.50)}] -0.20 [expr {max($x + 0.16, 0.78)}] 0.20
+    local_rect metal1 $col $row [expr {$x - 0.16}] -0.16 [expr {$x + 0.16}] 0.16
+    local_rect via1 $col $row [expr {$x - 0.13}] -0.13 [expr {$x + 0.13}] 0.13
+}
+
+# Grounded metal 2 over the tracks between plates, tied into the side dummies
+# The gaps under the top-plate bridges are covered wall to wall.
+for {set col 0} {$col <= $cols} {incr col} {
+    set middle [expr {[site_x $col] + $pitch_x / 2.0}]
+    set half [expr {[flip $col] < 0 ? 0.65 : 0.30}]
+    rect metal2 [expr {$middle - $half}] [expr {[site_y -1] + 0.60}] [expr {$middle + $half}] [expr {[site_y $rows] + 2.94}]
+}
+for {set row -1} {$row <= $rows} {incr row} {
+    set y0 [site_y $row]
+    rect metal2 $bus_west [expr {$y0 + 0.60}] $bus_east [expr {$y0 + 2.94}]
+    foreach col [list 0 [expr {$cols + 1}]] {
+        if {$row >= 0} { local_rect via2 $col $row 0.50 0.72 0.78 1.00 }
+        if {$row < $rows} { local_rect via2 $col [expr {$row + 1}] 0.50 -1.00 0.78 -0.72 }
+    }
+}
+
+# Top plates
+# Facing top plates share a metal 4 bridge in the gap between them, and a
+# metal 4 line joins the bridges of each gap and leaves through the ring.
+# The columns next to the ring get a half bridge that stops short of the dummy.
+set line_half 0.25
+set north [site_y [expr {$rows + 1}]]
+set top_low [expr {$north + 1.50}]
+set top_high [expr {$north + 2.50}]
+set lines {}
+for {set col 2} {$col < $cols} {incr col 2} { lappend lines [expr {[site_x $col] + $pitch_x / 2.0}] }
+foreach col [list 1 $cols] { lappend lines [expr {[site_x $col] - [flip $col] * 2.30}] }
+set lines [lsort -real $lines]
+
+for {set row 1} {$row <= $rows} {incr row} {
+    set y0 [site_y $row]
+    for {set col 2} {$col < $cols} {incr col 2} {
+        set middle [expr {[site_x $col] + $pitch_x / 2.0}]
+        rect metal4 [expr {$middle - 0.965}] [expr {$y0 - 0.805}] [expr {$middle + 0.965}] [expr {$y0 + 0.805}]
+    }
+    foreach col [list 1 $cols] {
+        local_rect metal4 $col $row -3.065 -0.805 -1.535 0.805
+    }
+}
+foreach middle $lines {
+    rect metal4 [expr {$middle - $line_half}] [expr {[site_y 0] - 1.20}] [expr {$middle + $line_half}] $top_high
+}
+set bar_west [expr {[lindex $lines 0] - $line_half}]
+set bar_east [expr {[lindex $lines end] + $line_half}]
+rect metal4 $bar_west $top_low $bar_east $top_high
+
+# Dummy ring: both plates to VSS, through metal 4 in the side columns and
+# through the grounded metal 2 everywhere
+for {set col 0} {$col <= $cols + 1} {incr col} {
+    local_rect metal4 $col 0 -1.535 -0.805 1.91 0.805
+    local_rect via2 $col 0 0.50 0.72 0.78 1.00
+    local_rect via2 $col 0 0.50 -1.00 0.78 -0.72
+    local_rect metal4 $col [expr {$rows + 1}] -1.535 -0.805 1.91 0.805
+    local_rect via2 $col [expr {$rows + 1}] 0.50 -1.00 0.78 -0.72
+}
+foreach col [list 0 [expr {$cols + 1}]] {
+    local_rect metal4 $col 0 -1.535 -0.805 0.075 [expr {$north + 0.805}]
+    for {set row 1} {$row <= $rows} {incr row} {
+        local_rect metal4 $col $row -1.535 -0.805 1.91 0.805
+    }
+}
+
+# Ports
+port_label TOP metal4 $bar_west $top_low [expr {$bar_west + 1.0}] $top_high 1
+for {set k 0} {$k < [llength $bits]} {incr k} {
+    set name $net([lindex $bits $k])
+    port_label $name metal2 $bus_west [expr {$bus_y($k) - $bus_half}] [expr {$bus_west + 1.0}] [expr {$bus_y($k) + $bus_half}] [expr {$k + 2}]
+}
+port_label VSS metal4 0.40 -0.805 1.535 0.805 12
+
+# Output
+select top cell
+file mkdir $out_dir
+gds write $out_dir/sar10_cdac.gds
+set placement [open $out_dir/sar10_cdac.placement w]
+for {set row [expr {$rows + 1}]} {$row >= 0} {incr row -1} {
+    set line ""
+    for {set col 0} {$col <= $cols + 1} {incr col} {
+        set site [list $col $row]
+        if {[info exists owner($site)]} {
+            append line [format " %2s" [string range $owner($site) 1 end]]
+        } else {
+            append line "  ."
+        }
+    }
+    puts $placement $line
+}
+close $placement
+quit -noprompt

@@ -1,0 +1,75 @@
+"""Systematic bit-weight errors of one array from the capacitances that benches/cdac_weights.sp writes."""
+import math
+import sys
+from pathlib import Path
+
+from sar10.waveform import run_folder
+
+BITS = ["B8", "B7", "B6", "B5", "B4", "B3", "B2", "B1", "B0"]
+PORTS = BITS + ["BD"]
+WEIGHTS = {name: 2 ** (8 - index) for index, name in enumerate(BITS)}
+CODE_SPAN = 512
+
+
+def read_capacitances(path):
+    """Capacitance to TOP of each bottom-plate port, in fF, from 'PORT value' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: missing; the deck did not write it")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in PORTS:
+            raise ValueError(f"{path}:{number}: expected 'PORT value', got {line!r}")
+        if fields[0] in values:
+            raise ValueError(f"{path}:{number}: {fields[0]} given twice")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{path}:{number}: {fields[0]} = {value}, expected a positive capacitance")
+        values[fields[0]] = value
+    missing = [port for port in PORTS if port not in values]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def weight_errors(capacitances):
+    """Error of each bit in LSB: 512 C_i / (C8 + ... + C0 + CD) - 2^i.
+
+    Normalising to the array's own total leaves out the attenuation by
+    top-plate parasitics, which is a gain error.
+    """
+    total = sum(capacitances[port] for port in PORTS)
+    return {bit: CODE_SPAN * capacitances[bit] / total - WEIGHTS[bit] for bit in BITS}
+
+
+def summary(errors):
+    """Root-sum-square and largest magnitude of the nine errors, in LSB."""
+    values = [errors[bit] for bit in BITS]
+    return math.sqrt(sum(value * value for value in values)), max(abs(value) for value in values)
+
+
+def main():
+    capacitances = read_capacitances(run_folder() / "cdac_weights.txt")
+    errors = weight_errors(capacitances)
+    rss, largest = summary(errors)
+    total = sum(capacitances.values())
+    for bit in BITS:
+        print(f"weight_error_{bit.lower()}_lsb = {errors[bit]:.5f}")
+    print(f"weight_error_rss_lsb = {rss:.5f}")
+    print(f"weight_error_max_lsb = {largest:.5f}")
+    print(f"c_array_ff = {total:.2f}")
+    print(f"c_unit_ff = {total / CODE_SPAN:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        print(f"cdac_weights: {error}", file=sys.stderr)
+        sys.exit(1)
