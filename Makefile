@@ -40,8 +40,8 @@ signoff: cosim layout
 	@start=$$(date +%s); status=0; \
 	signoff run signoff/sar10_cdac.toml || status=$$?; \
 	signoff run signoff/sar10.toml || status=$$?; \
-	echo "signoff runs took $$(( $$(date +%s) - start )) s; CPU time of the runs (user, system):"; \
-	times | tail -1; \
+	echo "signoff runs took $$(( $$(date +%s) - start )) s. CPU time (user, system) of this shell, then of the runs:"; \
+	times; \
 	python3 -m sar10.run_times build/signoff/sar10/report.json || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
