@@ -71,9 +71,9 @@ Block benches
 
 Each row below is the sign-off row of the same name, with the same limit. The
 switch and the comparator are schematics, and every bench that holds the array
-simulates its extraction. Every figure in this page comes from one
-``signoff run -j 2 crossings/sar10_crossings.toml`` unless a note says
-otherwise.
+simulates its extraction. Every figure in this page comes from one ``make
+crossings`` (``signoff run -j 2 crossings/sar10_crossings.toml``) on commit
+be48a1e unless a note says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -145,10 +145,11 @@ otherwise.
      - 0.0111 LSB
      - 0.0077 LSB
 
-(1) From a rerun of that corner alone, ``signoff sim -j 1
-crossings/sar10_crossings.toml comparator_trim_dac --corner ff_high_passives``
-(591 s). In the whole run it passed the bench's old 10 minute limit while the
-machine was fully loaded. The limit is now 20 minutes.
+(1) In the run of ``make crossings`` this corner's ``comparator_trim_dac``
+passed the bench's 20-minute limit, with a CI run loading the machine beside
+it, and gave no value. The figures are from a rerun of that corner alone on the
+same commit, ``signoff sim -j 1 crossings/sar10_crossings.toml
+comparator_trim_dac --corner ff_high_passives`` (824 s).
 
 The switch meets every row at every crossing. Its thin-oxide stress follows
 the supply, and the worst case is ff_high_passives at 1.91 V, the same 1.9 V
@@ -160,9 +161,10 @@ The comparator decides within 5.91 ns at slow_cold and meets its trim rows at
 every crossing. The trim step is largest at ff_high_passives (0.813 mV), where
 the fast process and the heat raise the pair's I/gm, and the range is smallest
 at slow_cold (37.0 mV). The bench also prints the comparator's noise estimate,
-which came out at 3.45 mV (slow_cold), 0.53 mV (fast_hot_low), 3.67 mV
-(ss_low_passives) and 0.42 mV (ff_high_passives) against the 0.35 mV budget.
-The same estimate grades the reads of the trim search below.
+which came out at 0.78 mV (slow_cold), 0.52 mV (fast_hot_low), 0.84 mV
+(ss_low_passives) and 0.42 mV (ff_high_passives), over the 0.35 mV budget
+everywhere, as at the sign-off corners. The same estimate grades the reads of
+the trim search below.
 
 The array has no supply, so only the capacitor corner reaches it. Its weights
 at ss_low_passives and ff_high_passives are the ones the array configuration
@@ -180,10 +182,12 @@ and finds the threshold again by bisection on the input at -40 C and 85 C (at
 process from the corner's header with the temperature and supply replaced. The
 word is measured once more at 27 C and 1.8 V in the same way, and the bench
 fails if the two thresholds differ by more than 80 uV, because the new process
-would then have drawn another mismatch sample. They agreed within 51 uV.
+would then have drawn another mismatch sample. They agreed within 66 uV.
 
-The table gives each residual at 27 C and 1.8 V and the change from it at each
-end of the ranges, in mV.
+The table gives the threshold left at 27 C and 1.8 V and the threshold with the
+same word held at each end of the ranges, in mV, from the rerun of ``make
+crossings`` on commit be48a1e (schematic comparator, noise estimate 0.48 to
+0.50 mV).
 
 .. list-table::
    :header-rows: 1
@@ -191,86 +195,95 @@ end of the ranges, in mV.
    * - Run
      - Word
      - Untrimmed
-     - Residual
+     - 27 C, 1.8 V
      - -40 C
      - 85 C
      - 1.7 V
      - 1.9 V
    * - trim_tt sample 1
-     - +15
+     - +7
      - -4.19
-     - +4.38
-     - -0.71
-     - -0.08
-     - -0.65
-     - +0.51
+     - -0.12
+     - -0.16
+     - -0.63
+     - -0.39
+     - +0.05
    * - trim_tt sample 2
-     - -4
+     - -1
      - +0.63
-     - -1.81
-     - +0.57
-     - -0.38
-     - +0.22
-     - -0.18
+     - -0.01
+     - +0.27
+     - -0.24
+     - +0.07
+     - -0.08
+   * - trim_tt sample 3
+     - +14
+     - -8.06
+     - +0.05
+     - -1.25
+     - +0.38
+     - -0.66
+     - +0.59
    * - trim_ss sample 1
-     - +15
+     - +8
      - -3.81
-     - +3.28
-     - -0.74
-     - +0.16
-     - -0.61
-     - +0.51
+     - +0.01
+     - -0.13
+     - -0.29
+     - -0.26
+     - +0.18
    * - trim_ss sample 2
-     - -6
-     - +0.63
-     - -2.24
-     - +0.75
-     - -0.47
-     - +0.33
-     - -0.28
-   * - trim_ff sample 1
-     - +15
-     - -4.56
-     - +5.61
-     - -0.68
-     - -0.41
-     - -0.64
-     - +0.43
-   * - trim_ff sample 2
      - -2
+     - +0.63
+     - -0.26
+     - +0.14
+     - -0.53
+     - -0.13
+     - -0.37
+   * - trim_ss sample 3
+     - +18
+     - -8.31
+     - +0.31
+     - -1.36
+     - +0.99
+     - -0.53
+     - +0.97
+   * - trim_ff sample 1
+     - +6
+     - -4.56
+     - -0.39
+     - -0.26
+     - -1.25
+     - -0.63
+     - -0.31
+   * - trim_ff sample 2
+     - -1
      - +0.38
-     - -0.98
-     - +0.38
-     - -0.25
-     - +0.12
-     - -0.11
+     - -0.26
+     - +0.01
+     - -0.47
+     - -0.19
+     - -0.33
    * - trim_ff sample 3
-     - -40
+     - +11
      - -7.81
-     - -33.65
-     - +3.55
-     - -2.59
-     - +1.75
-     - -1.60
+     - -0.32
+     - -1.28
+     - -0.41
+     - -0.88
+     - -0.00
 
-Sample 3 at trim_tt and at trim_ss gave no word. The search found the balance
-at -0.25 at word -127 and at 0 at word +127 and stopped.
-
-The residuals at 27 C and 1.8 V are not those of a good search. In this run the
-comparator's noise estimate came out at 4 to 533 mV against the 0.35 mV budget,
-so the reads were graded by that noise and the search stopped far from the
-threshold (word -40 for a die whose best word is near +22). The changes over
-temperature and supply depend only on the word held, so they stand.
-
-The largest change is at -40 C in every run, and it takes the opposite sign to
-the word. Words from -6 to +15 moved by 0.38 to 0.75 mV, and word -40 by
-3.55 mV. We think the cause is that the trim step follows the pair's I/gm,
-which falls in the cold, while the mismatch offset that the word cancels
-changes far less. Going by the word -40 run (about 0.09 mV a word), a die with
-an untrimmed offset near 8 mV (word near 22) would move by about 2 mV at
--40 C, more than the 1.5 mV limit before any residual is added. A run with a
-working noise estimate and words spread over the range is needed to confirm
-this.
+Every held word stays within the 1.5 mV limit at every end, and the worst is
+1.36 mV at -40 C for the ss die whose untrimmed offset was -8.31 mV (word +18).
+The drift grows with the size of the word: dies with words of -2 to +8 move by
+at most 0.86 mV, and the three dies with words of +11 to +18 by 0.96 to 1.67 mV,
+the largest always at -40 C and against the sign of the word. We think the trim
+step follows the pair's I/gm, which falls in the cold, while the mismatch
+offset that the word cancels changes far less. Going by these runs, a die with
+an untrimmed offset beyond about 9 mV (a little over two sigma) would leave
+more than 1.5 mV at -40 C after a one-pass trim at 27 C. The specification's
+row searches the word at each corner, so it does not depend on this, but a
+product that trims once should know it.
 
 EN low for 1 ms
 ---------------
@@ -317,8 +330,8 @@ the millisecond, which the first track removes.
 Run time
 --------
 
-The run took 3,002 s on two cores with the machine shared. Times are per run,
-from the run folders.
+The run took 5,053 s on two cores, with a CI run on the same machine for most of
+it. Times are per run, from the run folders.
 
 .. list-table::
    :header-rows: 1
@@ -329,29 +342,29 @@ from the run folders.
      - All runs
    * - trim_drift
      - 9
-     - 475 s
-     - 3,005 s
+     - 786 s
+     - 5,133 s
    * - comparator_trim_dac
      - 4
-     - 587 s
-     - 1,664 s
+     - 878 s (one more passed 20 minutes)
+     - 2,174 s
    * - comparator_delay
      - 4
-     - 121 s
-     - 455 s
+     - 301 s
+     - 1,051 s
    * - switch_startup
      - 4
-     - 48 s
-     - 181 s
+     - 95 s
+     - 350 s
    * - switch_sfdr
      - 4
-     - 22 s
-     - 73 s
+     - 44 s
+     - 161 s
    * - switch_idle
+     - 2
+     - 3 s
+     - 5 s
+   * - cdac_weights
      - 2
      - 2 s
      - 3 s
-   * - cdac_weights
-     - 2
-     - 1 s
-     - 1 s

@@ -123,7 +123,97 @@ temperature and supply is in ``doc/crossings.rst``.
 Results
 -------
 
-RESULTS_TABLE
+Figures from ``make check`` on a clean clone of commit be48a1e, at tt (1.8 V,
+27 C) unless a corner is named (ss_cold is ss, 1.7 V, -40 C, ff_hot is ff,
+1.9 V, 85 C). Converter figures come from the whole converter with the logic
+in the loop, the array extracted and the other blocks as schematics. Block
+figures are from the schematics. The transients carry no device noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 22 34
+
+   * - Parameter
+     - Value
+     - Run
+   * - Resolution, rate
+     - 10 bits, 500 kS/s
+     -
+   * - SNDR, -0.5 dBFS sine at 242.2 kHz, 64 conversions, noise-free
+     - 62.21 dB (10.0 ENOB)
+     - ``adc_sine``, tt
+   * - Ideal 10-bit quantizer on the same inputs, at the converter's gain
+     - 62.30 dB
+     - ``adc_sine``, tt
+   * - SFDR, same record
+     - 69.6 dB
+     - ``adc_sine``, tt
+   * - Analog supply plus reference power, logic excluded
+     - 9.28 uW (VDD 7.12, VREFP 2.17)
+     - ``adc_sine``, tt
+   * - Endpoint INL, eight DC inputs within ±1.14 V
+     - 0.43 / 1.29 / 0.00 LSB
+     - ``adc_dc``, tt / ss_cold / ff_hot
+   * - Gain error (coded range)
+     - 3.72% (±1.157 V) / 3.21% (±1.163 V) / 4.34% (±1.150 V)
+     - ``adc_dc``, tt / ss_cold / ff_hot
+   * - Offset error
+     - 0 / 0.5 / 0 LSB
+     - ``adc_dc``, tt / ss_cold / ff_hot
+   * - First conversion after reset against the next, DC input
+     - 0 LSB at every corner
+     - ``adc_dc``
+   * - Largest residue of a wrong decision, five DC inputs
+     - no wrong decision in 50 at any corner
+     - ``adc_decisions``
+   * - Top-plate kick at comparisons within 4 LSB of their threshold
+     - 0.25 / 0.43 / 0.16 mV differential
+     - ``adc_decisions``, tt / ss_cold / ff_hot
+   * - Trim search through DOUT, nominal comparator
+     - word 0, 0.009 mV left, 27 conversions
+     - ``adc_dc``, tt
+   * - Comparator offset after trim, 20 samples a corner
+     - worst sample 0.36 / 0.32 / 0.36 mV
+     - ``comparator_trim``, tt / ss_cold / ff_hot
+   * - Comparator offset before trim, sigma of 20 samples
+     - 4.08 / 4.18 / 4.31 mV
+     - ``comparator_trim``, tt / ss_cold / ff_hot
+   * - Largest trim step (words near zero, every carry, the ends)
+     - 0.64 / 0.38 / 0.86 mV
+     - ``comparator_trim_dac``, tt / ss_cold / ff_hot
+   * - Smaller one-sided trim range
+     - 60.7 / 37.0 / 81.2 mV
+     - ``comparator_trim_dac``, tt / ss_cold / ff_hot
+   * - Comparator input-referred noise, ``.noise`` estimate
+     - 0.60 / 0.78 / 0.45 mV rms
+     - ``comparator_trim_dac``, tt / ss_cold / ff_hot
+   * - Comparator kick with 100 and 300 ohm holds, peak differential and common mode
+     - -2.08 and -3.47 / 1.92 and -3.68 / 1.96 and -3.01 mV
+     - ``comparator_trim_dac``, tt / ss_cold / ff_hot
+   * - Comparator decision, 0.5 mV overdrive
+     - 3.96 / 5.91 / 2.98 ns
+     - ``comparator_delay``, tt / ss_cold / ff_hot
+   * - Sampling switch SFDR, full-scale sine, loaded by the array
+     - 102.8 / 98.8 / 108.3 dB
+     - ``switch_sfdr``, tt / ss_cold / ff_hot
+   * - Largest stress of a 1.8 V switch device, all sequences and the sine
+     - 1.819 / 1.735 / 1.911 V
+     - ``switch_startup``, ``switch_sfdr``, tt / ss_cold / ff_hot
+   * - Boost start-up from an empty capacitor
+     - 0.44 clock cycles
+     - ``switch_startup``, worst corner
+
+The comparator's noise estimate is over the plan's 0.35 mV budget at every
+corner. It is taken at an integration bias with the tail current below that of
+a real decision, so it likely reads high. The converter's transients carry no
+noise, so the SNDR above does not include it. Added to the quantization noise,
+0.45 to 0.78 mV rms would bring an ideal record's 61.5 dB to 57.8 to 59.9 dB,
+still over the 56 dB limit.
+
+The untrimmed offset is set by the low-Vt input pair, 16/0.5 um, whose gate
+capacitance counts in the top-plate parasitic. The trim step follows the pair's
+I/gm, about 2.3 times larger at ff_hot than at ss_cold, and every step stays
+under 1.2 mV.
 
 Layout
 ------
@@ -134,7 +224,31 @@ a 32 x 16 core, common-centroid with every bit in point-symmetric pairs, a full
 dummy ring, each bit holding its binary share of the sites next to the ring, and
 one metal 1 track a bit in each column that holds it, under grounded metal 2.
 
-LAYOUT_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure (extracted, ``signoff run signoff/sar10_cdac.toml``)
+     - Value
+   * - Area, one side with dummy ring and buses
+     - 12,313 um2 (168.9 x 72.9 um)
+   * - Wiring capacitance of every net
+     - 2,927 fF
+   * - Array capacitance, one side
+     - 5.07 / 6.09 / 4.19 pF at tt / ss_cold / ff_hot
+   * - Top plate to VSS, and to substrate
+     - 119.7 fF, and 19.5 fF
+   * - Root-sum-square of the nine systematic bit-weight errors
+     - 0.0094 / 0.0077 / 0.0111 LSB (limit 0.085)
+   * - Largest bit-weight error (C8)
+     - 0.0078 / 0.0063 / 0.0091 LSB (budget 0.06)
+   * - DRC (KLayout deck and Magic full rules), LVS
+     - clean, match
+
+The top plate's own parasitic is 139 fF a side, over the plan's 2% of Ctot for
+the array, the switch, the comparator and the wiring together. That is what
+narrows the coded range to about ±1.15 V (design failure notes, "Array:
+top-plate parasitic above its budget").
 
 The picture is generated by ``doc/layout_picture.py`` from the layout that
 ``make layout`` writes.
@@ -144,4 +258,10 @@ The picture is generated by ``doc/layout_picture.py`` from the layout that
 Plots
 -----
 
-PLOTS
+The spectrum and the DC transfer are generated by ``doc/plots.py`` from the
+records of the run named above (``python3 doc/plots.py build/signoff/sar10 "make
+check on a clean clone of be48a1e, extracted array"``).
+
+.. image:: sine_spectrum.png
+
+.. image:: dc_transfer.png

@@ -43,8 +43,9 @@ stands in ``signoff/pending`` until it has one.
        cycle 0.
      - ``tests/test_logic_cosim.py`` checks the reset values and the six track
        cycles. ``switch_startup`` starts from an empty boost capacitor through the
-       reset sequence. ``adc_dc`` prints ``first_conversion_diff_lsb``. The 1 ms
-       EN-low run at ff 85 C is open.
+       reset sequence. ``adc_dc`` prints ``first_conversion_diff_lsb``.
+       ``make crossings`` holds EN low for 1 ms at ff, 85 C
+       (``doc/crossings.rst``).
    * - R4
      - A NAND latch after a PMOS-input StrongARM flips both outputs high within
        about 0.5 ns of the reset, at the edge where the logic samples.
@@ -63,7 +64,7 @@ stands in ``signoff/pending`` until it has one.
        sign.
      - ``tests/test_trim.py``: thresholds at +0.4 and -0.4 LSB with 0.15 LSB
        noise, a tie at 511.5, a reversed trim, and empty and garbled reads.
-       ``adc_dc`` runs the search through the converter.
+       ``adc_dc`` runs the search through the converter at tt.
    * - R6
      - A kit MIM unit on the StrongARM's integrating node moves the offset by 14
        to 55 mV a step, and 31 steps of 0.5 mV reach only ±15.5 mV.
@@ -128,9 +129,11 @@ stands in ``signoff/pending`` until it has one.
        0.58 LSB.
      - serious
      - The kick is common-mode charge from the comparator's tail, turned
-       differential by unequal hold impedances. The tail turns on more gently,
-       and each large bit's VREFP and VSS switches have the same on-resistance
-       at tt, so both arrays hold alike.
+       differential by unequal hold impedances. The tail turns on gently and a
+       MIM unit from each input to the tail's gate returns the pair's charge.
+       Each large bit's VREFP switch is a low-Vt pfet with the on-resistance of
+       its VSS nfet, within 0.93 to 1.28 times over the corners, so both arrays
+       hold alike.
      - ``comparator_trim_dac`` prints the differential and common-mode kick
        with 100 and 300 ohm holds. ``adc_decisions`` converts five DC inputs at
        every corner and the project's row ``decision_residue`` holds the
@@ -183,7 +186,10 @@ stands in ``signoff/pending`` until it has one.
      - A trim sample runs in one ngspice process. ``adc_sine`` runs its record
        in four parts side by side with device bypass on. The search through the
        converter runs at tt only.
-     - The run and bench times of the clean-clone CI runs in the README.
+     - The run and bench times of the clean-clone CI runs in the README. The
+       run of 5133177 took 48 minutes and 300 CPU-minutes, over the budget,
+       because each of the comparator's 254 trim units is its own device. It
+       stands in ``signoff/pending``.
    * - R18
      - The first command ran 24 minutes and printed nothing until the end, and
        the README had no prerequisites, wrong commit names and no licence.

@@ -213,8 +213,9 @@ four conversions, and on the first converter the record then matched the long
 run in 60 of 64 codes. The other four were the long run's second and third
 conversions, which still carried the recovery, and two late codes that moved by
 2 and 1 LSB. The SNDR was 61.2 dB against 58.6 dB. The cause of the recovery is
-not known yet, and the datasheet says that the first four conversions after
-reset are not specified for a full-scale input at Nyquist.
+not known yet, and the datasheet's rules of use say that the first four
+conversions after reset can differ by up to 2 LSB for a full-scale input near
+Nyquist.
 
 Drivers: kick turned differential at ss_cold
 --------------------------------------------
@@ -230,3 +231,60 @@ nfet's over the three corners. The largest kick at a residue under 4 LSB then
 fell to 0.43 mV at ss_cold, and no decision went wrong at any corner
 (``signoff sim signoff/sar10.toml adc_decisions`` at each corner, extracted
 array).
+
+Comparator: trim bank gate lines pulled by the node
+---------------------------------------------------
+The first eight-bit cut drove each bank's 64, 32 and 16 units from a minimum NOR
+output. At ff_hot word 63 sat at 65.6 mV and word 64 below 63.7 mV, so the step
+went negative, because the large banks pulled their own gate lines along while
+the node integrated. Word 0 also sat 0.2 to 0.5 mV off the middle of words -1 and
++1, since the DIN side's gate lines were held by one nfet and the DIP side's by
+two. The decode is now a NAND with a sized inverter for each bit and side, and
+the 63|64 step is 0.515 mV at ff_hot with word 0 within 0.03 mV of the middle
+(``python3 -m sar10.comparator_trim_dac`` on trial copies of the cell at ss_cold
+and ff_hot).
+
+Comparator: kick during integration
+-----------------------------------
+With the pair at 16/0.5 um and the arrays held through 100 and 300 ohm, the mean
+differential kick over the integration was -1.43 mV at tt. A gentler tail turn-on
+alone cut the peak from -11.5 to -4.2 mV but left the mean at -1.3 mV. A MIM unit
+from each input to the tail's gate with a fast gate drive gave a +23 mV spike and
+no change in the mean. The gentle turn-on (a 0.42/2 um pull-down on the tail's
+gate) together with the MIM unit, which returns the pair's common-mode charge,
+brought the mean to -0.17 mV and the peak to -2.1 mV (trial kick deck at tt,
+schematic).
+
+Comparator: where the untrimmed offset comes from
+-------------------------------------------------
+The kit's low-Vt pfet mismatch makes the first cut's 8/0.5 um pair alone about
+7.7 mV of offset sigma, which matches the measured 7.7 to 8.9 mV, so the pair and
+not the latch set it. The pair is now 16/0.5 um, and the sigma over 20 samples
+is 4.2 to 4.4 mV (threshold-only runs on signoff's sample headers, seeds 1 to 20).
+The larger pair adds its gate capacitance to the top-plate parasitic.
+
+Comparator: the .noise bias point
+---------------------------------
+Taken at the latch's DC balance with CLK high, the pair sat in triode, the gain
+to the output was about 0.02, and the estimate read 42 mV at tt. A bias with the
+tail's gate at mid-supply read 3.45 mV at ss_cold because the tail was nearly
+off. The estimate now holds DIP at a tenth of VDD during integration and runs
+with mismatch switched off for the operating point, and reads 0.43 to 0.77 mV
+over the corners. That is still over the plan's 0.35 mV and is labelled an
+estimate. With mismatch on, the earlier bias gave densities about 1000 times too
+high, and the cause was not found.
+
+Crossing bench: a print step that caps the time step
+----------------------------------------------------
+The 1 ms EN-low deck first asked for a 1 ns print step, which capped ngspice's
+time step at 1 ns over the whole idle millisecond (1,008,390 points, 200 s). A
+0.5 us print step gives 3,681 points in 5.6 s with the same figures.
+
+CI: the per-unit trim bank and the run time
+-------------------------------------------
+With every trim unit its own device (254 in all, so that each draws its own
+mismatch), a comparator decision takes about 2.3 times and a converter run about
+1.4 times as long as with the first comparator. The clean-clone CI run of
+5133177 took 2,883 s and 300 CPU-minutes, against 30 minutes and 170
+CPU-minutes. The run was kept as it is and the overrun is listed in
+``signoff/pending``.

@@ -44,10 +44,7 @@ class ConverterDecisions:
         return [self.decisions[test] for test in tests]
 
     def bracket(self, word, low, high):
-        tried = [(level, decision) for (trial, level), decision in self.decisions.items()
-                 if trial == word and low < level < high]
-        top_zero = max((level for level, decision in tried if not decision), default=low)
-        bottom_one = min((level for level, decision in tried if decision), default=high)
+        top_zero, bottom_one = comparator_trim.crossing(self.decisions, word, low, high)
         if top_zero < bottom_one:
             return [top_zero, bottom_one]
         if top_zero - bottom_one > MAX_SPREAD:

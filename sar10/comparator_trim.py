@@ -49,6 +49,15 @@ class SimulationError(Exception):
     pass
 
 
+def crossing(decisions, word, low, high):
+    """Highest input decided 0 and lowest decided 1 at a word, within (low, high)."""
+    tried = [(level, decision) for (trial, level), decision in decisions.items()
+             if trial == word and low < level < high]
+    top_zero = max((level for level, decision in tried if not decision), default=low)
+    bottom_one = min((level for level, decision in tried if decision), default=high)
+    return top_zero, bottom_one
+
+
 def pwl(points):
     return "[ " + " ".join(f"{time:.6e} {value:.9f}" for time, value in points) + " ]"
 
@@ -209,10 +218,7 @@ class Comparator:
         last decision, and the solver's own error). Where 0s and 1s interleave we take
         the middle of that region and keep its width as the decision spread.
         """
-        tried = [(level, decision) for (trial, level), decision in self.decisions.items()
-                 if trial == word and low < level < high]
-        top_zero = max((level for level, decision in tried if not decision), default=low)
-        bottom_one = min((level for level, decision in tried if decision), default=high)
+        top_zero, bottom_one = crossing(self.decisions, word, low, high)
         if top_zero < bottom_one:
             return [top_zero, bottom_one]
         spread = top_zero - bottom_one

@@ -54,7 +54,69 @@ The sign-off is `signoff`, a tool that the project needs on the machine (it is n
 
 ## Results
 
-RESULTS_TABLE
+Figures from `make check` on a clean clone of commit be48a1e (2026-12-21), with `shared/` beside it and an empty HOME. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The converter figures come from the whole converter on transistors with the logic in the loop, the DAC array extracted from its layout and the switch, drivers and comparator as schematics. The block figures are from the schematics, and the array's own figures from its extraction. No figure comes from the model, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| conversion_sndr, 64 conversions, -0.5 dBFS near-Nyquist sine (1) | ≥ 56 dB | 62.21 dB | | | met |
+| ideal 10-bit quantizer on the same inputs, at the converter's gain | reported | 62.30 dB | | | |
+| analog_power, VDD + VREFP + VCM (2) | ≤ 200 uW | 9.28 uW | | | met |
+| dc_linearity, eight DC inputs, endpoint fit | ≤ 2 LSB | 0.43 | 1.29 | 0.00 | met |
+| gain_error (coded range ±full_scale_v/2) | reported | 3.72% (±1.157 V) | 3.21% (±1.163 V) | 4.34% (±1.150 V) | |
+| offset_error | reported | 0 LSB | 0.5 LSB | 0 LSB | |
+| decision_residue, largest residue of a wrong decision (project row) | ≤ 0.1 LSB | 0 | 0 | 0 | met, 50 decisions a corner |
+| converter_trim_residual, tester's search through DOUT (project row) | ≤ 1.5 mV | 0.009 mV | | | met, nominal comparator |
+| trimmed_offset, worst of 20 samples | ≤ 1.5 mV | 0.36 mV | 0.32 mV | 0.36 mV | met |
+| untrimmed_sigma, 20 samples (project row) | ≤ 8 mV | 4.08 mV | 4.18 mV | 4.31 mV | met |
+| trim_step, largest adjacent step near zero, at every carry and the ends (project row) | ≤ 1.2 mV | 0.64 mV | 0.38 mV | 0.86 mV | met |
+| trim_range, smaller one-sided range (project row) | ≥ 32 mV | 60.7 mV | 37.0 mV | 81.2 mV | met |
+| comparator noise, `.noise` estimate (stretch) | ≤ 0.35 mV | 0.60 mV | 0.78 mV | 0.45 mV | not met, printed |
+| decision_time, 0.5 mV overdrive | ≤ 20 ns | 3.96 ns | 5.91 ns | 2.98 ns | met |
+| switch_sfdr, full-scale sine, switch loaded by the array | ≥ 68 dB | 102.8 dB | 98.8 dB | 108.3 dB | met |
+| switch_startup | ≤ 2 cycles | 0.43 | 0.44 | 0.43 | met |
+| switch_stress, power-up, reset, EN, channel change, power-down in hold | ≤ 1.95 V | 1.816 V | 1.734 V | 1.910 V | met |
+| switch_channel_change_stress, 0 to 1.2 V during hold | ≤ 1.95 V | 1.816 V | 1.734 V | 1.910 V | met |
+| switch_powerdown_track_stress, VDD falls with SAMPLE high | ≤ 1.95 V | 1.800 V | 1.700 V | 1.900 V | met |
+| switch_stress_sine, full-scale sine | ≤ 1.95 V | 1.819 V | 1.735 V | 1.911 V | met |
+| weight_error_rss, nine systematic bit-weight errors (array configuration) | ≤ 0.085 LSB | 0.0094 | 0.0077 | 0.0111 | met |
+| largest bit-weight error (stretch) | ≤ 0.06 LSB | 0.0078 | 0.0063 | 0.0091 | met |
+| model_agreement, model_sndr, yield_agreement | | | | | model not built |
+| logic_failures, logic_reset, logic slack and routing | | | | | logic bench and flow not built |
+
+(1) The transient carries no device noise, so the SNDR holds quantization, distortion and decision errors but no thermal or comparator noise. Added to the 0.68 mV rms of quantization, the comparator's noise estimate of 0.45 to 0.78 mV rms would take about 1.6 to 3.7 dB off it (58.5 dB from 62.2 dB at the worst), which still meets the row. The model is to carry that noise. Each of the four parts of the record drops its first four conversions after reset (datasheet, Rules of use).
+
+(2) Analog supply and references only. The logic and the d_cosim bridges draw nothing from VDD in these runs, so the logic's power is not included.
+
+The stress rows hold every 1.8 V device of the switch, taken from the cell's netlist by `sar10.stress`. The 5 V devices reach 2.94 V. The planted switch fault (`tests/faults/bootstrap_bottom_plate_vss.patch`) is caught by `switch_sfdr`, and the planted layout fault (`tests/faults/cdac_top_lines_over_buses.patch`) by `weight_error_rss`. The crossing runs and the one-pass trim drift are in `doc/crossings.rst`.
+
+Every open item, with its reason, is in `signoff/pending`.
+
+### CI time
+
+Two clean-clone runs of `.ci/run` with an empty HOME on this 8-core machine:
+
+| Run | Commit | Beside the clone | Whole run | Sign-off | CPU of the sign-off |
+|---|---|---|---|---|---|
+| 1 | be48a1e | `shared/` | 3,025 s | 3,000 s | not printed (1) |
+| 2 | 5133177 | nothing | 2,883 s | 2,861 s | 300 min (298 user, 2 system) |
+
+(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A `make crossings` run on two cores shared the machine for the whole of run 1 and the first half of run 2.
+
+Bench times of run 2, from the run folders (`make signoff` prints them):
+
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| comparator_trim | 60 | 327 s | 11,383 s |
+| adc_dc (at tt with the search through DOUT) | 3 | 2,647 s | 4,512 s |
+| adc_sine (four processes side by side) | 1 | 1,614 s | 1,614 s |
+| comparator_trim_dac | 3 | 598 s | 1,652 s |
+| adc_decisions | 3 | 213 s | 603 s |
+| comparator_delay | 3 | 167 s | 478 s |
+| switch_startup | 3 | 49 s | 143 s |
+| switch_sfdr | 3 | 21 s | 60 s |
+| sar10_cdac configuration, DRC, LVS, extraction and its fault | | | about 30 s |
+
+This is over the budget of 30 minutes on 8 cores and 170 CPU-minutes, by 18 minutes and 130 CPU-minutes. Each trim unit of the comparator is its own device, 254 in all, so that every unit draws its own mismatch, and that makes a comparator decision about 2.3 times and a converter run about 1.4 times slower than with the first comparator. The 60 trim samples take 11,383 s of run time alone, and the search through DOUT adds about 1,800 s to the tt run of `adc_dc`. On a 2-core machine the run would take about 150 minutes, past CI's 120-minute limit, so the trim benches' cost is the first thing to cut. The item stands in `signoff/pending`.
 
 ## Layout of the repository
 
