@@ -176,8 +176,8 @@ XCKN RST CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=
 * rise. RST falls over the same time, and a MIM unit from each input to RST returns
 * about as much charge. Unequal hold impedances of the arrays would otherwise turn
 * this common-mode charge into a differential error during the integration.
-XCCP INP RST sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCCN INN RST sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCCP INP RST sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ the kit's smallest MIM, 9.2 fF, about the pair's charge at turn-on
+XCCN INN RST sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matches XCCP
 
 * StrongARM
 XTAIL TAIL RST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the integration current

@@ -206,7 +206,9 @@ Converter bench: codes after reset
 ----------------------------------
 Run in four parts with one conversion dropped from each, the near-Nyquist record
 differed from the single long run in the second and third conversions of each
-part, by up to 2 LSB (55.0 dB against 58.6 dB at tt on the first converter), so
+part, by up to 2 LSB (55.0 dB against 58.6 dB at tt on the first converter, from
+``signoff sim signoff/sar10.toml adc_sine --corner tt`` on trial copies of both
+forms of the bench, schematic array), so
 codes near a threshold still move for about three conversions after reset. The
 single long run had the same conversions at its own start. Each part now drops
 four conversions, and on the first converter the record then matched the long
