@@ -51,6 +51,9 @@ xlogic clk rst_n en outp outn sample comp_clk
 
 .control
 set num_threads=1
+* The logic's XSPICE devices make ngspice cut the truncation-error tolerance trtol
+* from 7 to 1. It stays at 1 here: with trtol at 3 or 7 the record runs in half
+* the time, but 6 or 7 of its 64 codes move by one LSB.
 run
 
 * Power over the last 16 conversions, each source counted only if it delivers

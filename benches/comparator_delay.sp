@@ -33,7 +33,10 @@ XLNP LOADN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XLNN LOADN OUTN 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .save v(CLK) v(OUTP) v(OUTN)
-.tran 20p 470n
+* A 50 ps step gives the decision time within 0.01 ns of a 20 ps step, and device
+* bypass moves it by under 0.001 ns, at a third of the run time
+.options bypass=1
+.tran 50p 470n 0 50p
 
 * decision after the rising clock edge
 .meas tran t_pos trig v(CLK) val={vdd/2} rise=2 targ v(OUTP) val={vdd/2} td=235n rise=1

@@ -93,8 +93,17 @@ bench resets for 40 ns of a 60 ns cycle.
 
 Comparator trim bench: solver tolerance
 ---------------------------------------
-With reltol = 1e-4 the decisions at ±1 mV came out in the wrong order at tt, so the
-bench keeps reltol = 2e-5. The converter benches run at the default tolerance.
+With reltol = 1e-4 the first comparator's decisions at ±1 mV came out in the wrong
+order at tt, so the bench kept reltol = 2e-5. The present comparator decides in
+the right order at 1e-4 down to 10 uV steps, and its thresholds near word 0 agree
+with those at 2e-5 within 2 uV, but at words +127 and -64 they move by up to
+0.15 mV, which turned the step -127|-126 negative in a trim DAC run. So the search
+of ``comparator_trim`` runs at 1e-4, in about half the time, and
+``comparator_trim_dac`` stays at 2e-5. Rerun with 1e-4 (``signoff sim``, three
+samples a corner, against the same samples of the clean-clone run of 5133177),
+the search kept every one of the nine words, the untrimmed thresholds moved by at
+most 0.38 mV (the new resolution is 0.5 mV) and the residuals by at most 0.12 mV
+(ff_hot sample 3, 0.30 to 0.18 mV). The converter benches run at the default tolerance.
 Their wrong last decisions in the first converter were not solver error but the
 comparator's kick (see "Converter: kickback decides the last bits"): at
 reltol = 2e-5 all 90 decisions of a nine-conversion run came out the same.
@@ -276,6 +285,15 @@ over the corners. That is still over the plan's 0.35 mV and is labelled an
 estimate. With mismatch on, the earlier bias gave densities about 1000 times too
 high, and the cause was not found.
 
+The estimate also follows the input difference at which the bias is found: on
+the nominal comparator at tt it read 0.478 mV with equal inputs, 0.603 mV with
+15.6 uV between them and 0.875 mV with 31.2 uV (``reltol`` and device bypass moved
+it by under 1 uV). The bias sits where the latch is about to take over, and there
+the gain to the output changes steeply with the balance of the pair. The trim DAC
+bench took the bias at the nominal threshold (16 and 31 uV in two runs), so its
+printed noise and the trim bench's differed; both now take it with equal inputs.
+The figure stays an estimate and a stretch row.
+
 Crossing bench: a print step that caps the time step
 ----------------------------------------------------
 The 1 ms EN-low deck first asked for a 1 ns print step, which capped ngspice's
@@ -288,5 +306,43 @@ With every trim unit its own device (254 in all, so that each draws its own
 mismatch), a comparator decision takes about 2.3 times and a converter run about
 1.4 times as long as with the first comparator. The clean-clone CI run of
 5133177 took 2,883 s and 300 CPU-minutes, against 30 minutes and 170
-CPU-minutes. The run was kept as it is and the overrun is listed in
-``signoff/pending``.
+CPU-minutes. Measured on one core, without changing any circuit:
+
+- A comparator decision costs about 0.9 s, nearly all of it in the regeneration,
+  so a shorter reset phase gains little. Stopping the transient at the end of the
+  compare phase of the last cycle (the latch output is read there, before the
+  clock falls) takes a quarter off, reltol = 1e-4 with device bypass about half
+  (see "Comparator trim bench: solver tolerance").
+- The trim sample asked for 38 decisions on average. It now starts on nominal
+  devices for its noise estimate and restores the mismatch with one reset in
+  place of two, takes the untrimmed threshold from ±32 mV to 0.5 mV, and asks the
+  comparator at the drawn input that halves the expected position of the
+  threshold, centred on a line through the nearest bracketed words: 22 to 37
+  decisions, with the same reads. A sample takes about 31 s in place of 120 s.
+- ``comparator_delay`` forced a 20 ps step over 470 ns. A 50 ps step gives the
+  decision time within 0.01 ns of it, and with device bypass the bench runs in a
+  third of the time.
+- The search through DOUT started one ngspice run a decision, each paying the
+  load and 1.4 us of reset and first track before its conversion. It now replays
+  the search on the decisions so far, follows it while the comparator alone's
+  thresholds at the same corner make each outcome sure, and both ways past the
+  first test in doubt, and runs all those tests in one converter run. Every read
+  still comes from a simulated conversion. On the unit-test converter (0.6 mV a
+  word, five offsets, hints exact) the runs fell from 18 to 33 to 4 to 7, and the
+  conversions from 21 to 36 to 19 to 28.
+- The logic's XSPICE devices make ngspice cut its truncation-error tolerance
+  ``trtol`` from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), which
+  ``set xtrtol`` overrides. At 7 a converter runs in half the time, but codes
+  move: in ``adc_sine`` 6 of the 64 codes moved by one LSB (7 at ``xtrtol=3``;
+  61.74 and 61.68 dB against 62.21 dB), both against the record of the
+  clean-clone run of 5133177 on the same netlist, and in ``make first-look`` the
+  codes at -0.9 and +0.9 V moved by one LSB. ``adc_decisions`` gave the same
+  figures at 7 (no wrong decision in 50, kick 3.34 against 3.31 mV at tt), but
+  the batched search through DOUT failed at 7: at word 3, five conversions in one
+  run at -0.48 to +0.18 mV came out out of order (510, 512, 511, 512, 510), so two
+  decisions disagreed over 1.33 mV. At trtol 1 the same eight inputs, in one run
+  at word 0 and in one at word 3, came out in order. Every converter bench keeps
+  trtol at 1.
+
+The remaining overrun, if any, stands in ``signoff/pending`` with the figures of
+the last clean-clone run in the README.

@@ -20,7 +20,7 @@ RESET_CHECK_INPUT_V = 0.3
 NOMINAL_SEED = 1
 
 # Production trims at 27 C and 1.8 V, and the search through the converter takes
-# about 30 conversions, so it runs at tt alone
+# about 25 conversions, so it runs at tt alone
 CONVERTER_SEARCH_CORNERS = ("tt",)
 
 DECK = """* SAR10 converter at DC, {name}
@@ -96,6 +96,10 @@ class Converter:
 
     def convert(self, inputs_v, words):
         """Codes of the inputs, one conversion each, with one trim word for all or one each."""
+        return self.finish(self.start(inputs_v, words))
+
+    def start(self, inputs_v, words):
+        """Start a run in the background and return what finish needs."""
         inputs_v = list(inputs_v)
         words = [words] * len(inputs_v) if isinstance(words, int) else list(words)
         if len(words) != len(inputs_v):
@@ -111,17 +115,25 @@ class Converter:
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
         log = self.folder / f"{name}.log"
-        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder,
-                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                                   stderr=subprocess.STDOUT)
+        return name, len(inputs_v), process
+
+    def finish(self, started):
+        """Wait for a run and return its codes."""
+        name, count, process = started
+        log = self.folder / f"{name}.log"
+        returncode = process.wait()
         text_log = log.read_text(errors="replace") if log.exists() else ""
-        if result.returncode != 0 or "rror" in text_log and "no error" not in text_log.lower():
-            raise SystemExit(f"{name}: ngspice failed (exit {result.returncode}); see {log}")
+        if returncode != 0 or "rror" in text_log and "no error" not in text_log.lower():
+            raise SystemExit(f"{name}: ngspice failed (exit {returncode}); see {log}")
 
         time, vectors = read_columns(self.folder / f"{name}.txt", 11)
         edges, codes = done_codes(time, vectors[0], vectors[1:])
-        expected = (FIRST_SAMPLE_NS + DONE_AFTER_SAMPLE_NS + PERIOD_NS * np.arange(len(inputs_v))) * 1e-9
-        if codes.size != len(inputs_v) or np.max(np.abs(edges - expected)) > 20e-9:
-            raise SystemExit(f"{name}: {codes.size} DONE pulses at unexpected times, {len(inputs_v)} expected")
+        expected = (FIRST_SAMPLE_NS + DONE_AFTER_SAMPLE_NS + PERIOD_NS * np.arange(count)) * 1e-9
+        if codes.size != count or np.max(np.abs(edges - expected)) > 20e-9:
+            raise SystemExit(f"{name}: {codes.size} DONE pulses at unexpected times, {count} expected")
         return codes
 
     @staticmethod
@@ -158,10 +170,20 @@ def main():
     print(f"trim_word = {outcome.word}")
     print(f"comparator_residual_mv = {outcome.residual * 1e3:.4f}")
 
-    # First conversion after reset, then eight DC inputs
+    # First conversion after reset, then eight DC inputs. At tt the search through
+    # DOUT runs beside this run, in a second ngspice process with its own folder.
     converter = Converter(folder)
     inputs = [RESET_CHECK_INPUT_V, RESET_CHECK_INPUT_V] + list(DC_INPUTS_V)
-    codes = converter.convert(inputs, outcome.word)
+    started = converter.start(inputs, outcome.word)
+    found = searcher = None
+    try:
+        if os.environ.get("SIGNOFF_CORNER") in CONVERTER_SEARCH_CORNERS:
+            (folder / "search").mkdir(exist_ok=True)
+            searcher = Converter(folder / "search")
+            found = adc_trim.search(searcher, outcome.noise_sigma, run_seed(), outcome.thresholds)
+    finally:
+        codes = converter.finish(started)
+
     print(f"first_conversion_diff_lsb = {int(codes[0]) - int(codes[1])}")
     linearity = measure.endpoint_linearity(DC_INPUTS_V, codes[2:])
     for volts, code in zip(DC_INPUTS_V, codes[2:]):
@@ -172,8 +194,7 @@ def main():
     print(f"full_scale_v = {linearity.full_scale_v:.4f}")
 
     # The tester's search end to end, reading DOUT
-    if os.environ.get("SIGNOFF_CORNER") in CONVERTER_SEARCH_CORNERS:
-        found = adc_trim.search(converter, outcome.noise_sigma, run_seed())
+    if found is not None:
         print(f"converter_trim_word = {found.word}")
         print(f"converter_trim_balance = {found.balance:.4f}")
         print(f"converter_trim_reads = {found.reads}")
@@ -181,7 +202,7 @@ def main():
         print(f"converter_residual_abs_mv = {abs(found.residual) * 1e3:.4f}")
         print(f"converter_residual_resolution_mv = {found.resolution * 1e3:.4f}")
         print(f"converter_trim_conversions = {found.conversions}")
-    print(f"spice_runs = {converter.runs}")
+        print(f"converter_trim_runs = {searcher.runs}")
 
 
 if __name__ == "__main__":

@@ -24,17 +24,35 @@ TOP_PLATE_UNITS = 512
 TRIM_PINS = 8
 
 SPAN = 64e-3
+UNTRIMMED_SPAN = 32e-3
 RESIDUAL_SPAN = 5e-3
-UNTRIMMED_RESOLUTION = 0.25e-3
+# Half a millivolt adds under 0.15 mV rms to an untrimmed sigma of about 4 mV
+UNTRIMMED_RESOLUTION = 0.5e-3
 RESOLUTION = 20e-6
 LEVELS = 1
 
 # Threshold change a word before a second word is bracketed. The smallest step of
 # the three corners keeps the first guess on the safe side.
 SLOPE_GUESS = 0.25e-3
+# Width of the expected threshold a word away from a bracketed word (about the
+# scatter of a step at a carry), and the share of the expectation spread wider
+PREDICTION_WIDTH = 0.15e-3
+WIDE_SHARE = 0.2
+# Expected spread of an untrimmed threshold, the bound of its sigma row
+UNTRIMMED_WIDTH = 8e-3
+# Expected difference between a hinted threshold and the one simulated here
+HINT_WIDTH = 0.25e-3
 MAX_SPREAD = 0.25e-3
 
 READS = trim.MINIMUM_READS
+
+# Error tolerance of the decisions. At 1e-4 the thresholds of words near 0 agree
+# with those at 2e-5 within 2 uV, and at words +127 and -64 within 0.15 mV, in half
+# the time. Over three samples a corner the search kept every word and the residual
+# moved by at most 0.12 mV (doc/failures.rst). The steps of the trim DAC need
+# PRECISE_RELTOL. Device bypass moves a threshold by under 4 uV.
+RELTOL = 1e-4
+PRECISE_RELTOL = 2e-5
 
 # White part of the pair's noise, above its flicker corner and below the node's pole
 NOISE_START = 10e6
@@ -72,7 +90,8 @@ class Comparator:
 
     starts = 0
 
-    def __init__(self, header, netlist, folder, vdd, vcm, name="comparator_trim"):
+    def __init__(self, header, netlist, folder, vdd, vcm, name="comparator_trim", nominal_first=False,
+                 reltol=RELTOL):
         Comparator.starts += 1
         self.folder = Path(folder)
         self.vdd = vdd
@@ -80,6 +99,14 @@ class Comparator:
         self.rounds = 0
         self.decisions = {}
         self.spread = 0.0
+        self.mismatch = None
+        self.reltol = reltol
+        if nominal_first:
+            found = re.findall(r"^\.param\s+mismatch_factor\s*=\s*(\S+)\s*$", Path(header).read_text(),
+                               re.MULTILINE | re.IGNORECASE)
+            if len(found) != 1:
+                raise SimulationError(f"the header sets mismatch_factor {len(found)} times, expected once")
+            self.mismatch = found[0]
         self.log = open(self.folder / f"{name}.log", "w")
         deck = self.folder / f"{name}.sp"
         deck.write_text(self.deck(header, netlist))
@@ -97,6 +124,11 @@ class Comparator:
             "comparator_trim: sar10_comp decisions at set inputs and trim words",
             f".include {header}",
             f".include {netlist}",
+        ]
+        if self.mismatch is not None:
+            lines += ["* nominal devices until apply_mismatch, for the noise estimate",
+                      ".param mismatch_factor=0"]
+        lines += [
             "VDD VDD 0 {vdd}",
             "VCMS VCMS 0 {vcm}",
             "RCM VCMS VCM 10",
@@ -119,8 +151,8 @@ class Comparator:
             "XLNP LOADN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
             "XLNN LOADN OUTN 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
             "* The differential signal during integration is far below the default error",
-            "* tolerance, which then decides by itself. reltol=2e-5 gives repeatable decisions.",
-            ".options reltol=2e-5",
+            "* tolerance, which then decides by itself (see RELTOL in comparator_trim.py).",
+            f".options reltol={self.reltol:g} bypass=1",
             "* KLU gives wrong .noise results with the kit's models",
             ".options sparse",
             ".end",
@@ -150,6 +182,14 @@ class Comparator:
                 raise SimulationError(f"ngspice: {line.strip()}")
         return "".join(lines)
 
+    def apply_mismatch(self):
+        """Restore the header's mismatch after a start on nominal devices."""
+        if self.mismatch is None:
+            raise SimulationError("the comparator started with the header's mismatch already")
+        self.command(f"alterparam mismatch_factor={self.mismatch}\nreset")
+        self.mismatch = None
+        self.decisions = {}
+
     def close(self):
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
@@ -165,9 +205,14 @@ class Comparator:
         return [self.decisions[test] for test in tests]
 
     def simulate(self, tests):
-        """One transient with a test a clock cycle."""
+        """One transient with a test a clock cycle.
+
+        The latch holds each decision through the next reset, where it is read, and
+        the last cycle's decision is read just before its clock falls, where the
+        transient stops.
+        """
         cycles = list(tests)
-        stop = START + len(cycles) * PERIOD
+        stop = START + (len(cycles) - 1) * PERIOD + COMPARE
         inp, inn, clock = [(0.0, self.vcm)], [(0.0, self.vcm)], [(0.0, 0.0)]
         pins = [[(0.0, 0.0)] for _ in range(TRIM_PINS)]
         for index, (word, difference) in enumerate(cycles):
@@ -190,6 +235,8 @@ class Comparator:
         lines += ["destroy all", "delete all", "save v(outp) v(outn)", f"tran {STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}"]
         for index in range(len(cycles)):
             middle = START + index * PERIOD + COMPARE + (PERIOD - COMPARE) / 2
+            if index == len(cycles) - 1:
+                middle = stop - EDGE
             lines += [f"meas tran outp_{index} find v(outp) at={middle:.6e}",
                       f"meas tran outn_{index} find v(outn) at={middle:.6e}"]
         output = self.command("\n".join(lines))
@@ -337,6 +384,30 @@ class Comparator:
         return found
 
 
+def line(known, word, slope_guess):
+    """Threshold of a word on the line through the nearest known words, and the
+    distance in words to the nearest of them.
+
+    Between two known words the line joins the nearest one on each side; past the
+    last one it continues the line through the two nearest, or takes the slope guess
+    where only one is known.
+    """
+    below = sorted(other for other in known if other <= word)
+    above = sorted(other for other in known if other >= word)
+    distance = min(abs(word - other) for other in known)
+    if below and above:
+        left, right = below[-1], above[0]
+    elif len(below) >= 2:
+        left, right = below[-2], below[-1]
+    elif len(above) >= 2:
+        left, right = above[0], above[1]
+    else:
+        other = (below + above)[0]
+        return known[other] + slope_guess * (word - other), distance
+    slope = (known[right] - known[left]) / (right - left) if right != left else slope_guess
+    return known[left] + slope * (word - left), distance
+
+
 class NoisyReader:
     """The tester's reads of one word: each decision sees the comparator's own noise.
 
@@ -344,48 +415,91 @@ class NoisyReader:
     decides on (draw > threshold of the word). Draws outside the word's simulated
     bracket need no simulation, and the comparator decides the rest at the drawn
     inputs themselves, so every read comes from a simulated decision.
+
+    The comparator is asked at the draw that splits the expected position of the
+    threshold in half. That expectation is centred on a line through the nearest
+    words whose thresholds are already bracketed, and is wide where those words
+    are far, so a word far from the crossing takes one decision and a word near it
+    a few.
     """
 
-    def __init__(self, comparator, sigma, generator, count=READS):
+    def __init__(self, comparator, sigma, generator, count=READS, hints=None):
         self.comparator = comparator
         self.sigma = sigma
         self.generator = generator
         self.count = count
+        self.hints = dict(hints or {})
 
     def bracket(self, word):
         return self.comparator.bracket(word, -math.inf, math.inf)
 
-    def predict(self, word):
-        """Threshold of a word on a line through the words bracketed so far."""
+    def known(self):
+        """Middle of each word's bracket where both of its ends are simulated."""
         known = {}
         for other in {trial for trial, _ in self.comparator.decisions}:
             low, high = self.bracket(other)
             if math.isfinite(low) and math.isfinite(high):
                 known[other] = (low + high) / 2
-        if not known:
-            return 0.0
-        if len(known) == 1:
-            (other, threshold), = known.items()
-            return threshold + SLOPE_GUESS * (word - other)
-        words = np.array(sorted(known))
-        slope, offset = np.polyfit(words, [known[other] for other in words], 1)
-        return offset + slope * word
+        return known
+
+    def predict(self, word):
+        """Expected threshold of a word and the width of that expectation.
+
+        The centre lies on the line through the nearest words whose thresholds are
+        bracketed, and the width grows with the distance in words to them. Hints
+        (thresholds of the same words from another run, such as the comparator alone
+        for the converter) give the shape of the curve where they are nearer: the
+        hinted line is moved by the mean difference at the words bracketed here.
+        """
+        known = self.known()
+        if not known and not self.hints:
+            return 0.0, UNTRIMMED_WIDTH
+        guesses = []
+        if known:
+            centre, distance = line(known, word, SLOPE_GUESS)
+            guesses.append((centre, PREDICTION_WIDTH * max(distance, 1)))
+        if self.hints:
+            centre, distance = line(self.hints, word, SLOPE_GUESS)
+            shared = [other for other in known if other in self.hints]
+            if shared:
+                shift = float(np.mean([known[other] - self.hints[other] for other in shared]))
+                width = PREDICTION_WIDTH * max(distance, 1)
+            else:
+                shift, width = 0.0, HINT_WIDTH + PREDICTION_WIDTH * distance
+            guesses.append((centre + shift, width))
+        return min(guesses, key=lambda guess: guess[1])
+
+    @staticmethod
+    def split(inside, low, high, centre, width):
+        """The draw that halves the expected mass of the threshold's position.
+
+        The expectation is a normal curve of the given width about the centre, with a
+        share spread ten times wider, so a wrong line costs a few decisions at most.
+        """
+        def mass(value):
+            if math.isinf(value):
+                return 0.0 if value < 0 else 1.0
+            if math.isinf(width):
+                return 0.5
+            share = 0.0
+            for weight, scale in ((1 - WIDE_SHARE, width), (WIDE_SHARE, 10 * width)):
+                share += weight * 0.5 * (1 + math.erf((value - centre) / (scale * math.sqrt(2))))
+            return share
+        total = mass(high) - mass(low)
+        if not math.isfinite(width) or total <= 1e-12:
+            return inside[(len(inside) - 1) // 2]
+        below = [(mass(draw) - mass(low)) / total for draw in inside]
+        return min(zip(below, inside), key=lambda pair: (abs(pair[0] - 0.5), pair[1]))[1]
 
     def __call__(self, word):
         draws = self.generator.normal(0.0, self.sigma, self.count)
         low, high = self.bracket(word)
         inside = sorted(draw for draw in draws if low < draw < high)
+        if inside:
+            centre, width = self.predict(word)
         while inside:
-            if math.isinf(low) and math.isinf(high):
-                # The first decision goes where the line expects every read to agree
-                chosen = [inside[-1] if self.predict(word) > inside[-1] else inside[0]]
-            elif math.isinf(high):
-                chosen = [inside[-1]]
-            elif math.isinf(low):
-                chosen = [inside[0]]
-            else:
-                chosen = [inside[(len(inside) - 1) // 2]]
-            self.comparator.decide([(word, draw) for draw in chosen])
+            chosen = self.split(inside, low, high, centre, width)
+            self.comparator.decide([(word, chosen)])
             low, high = self.bracket(word)
             inside = [draw for draw in inside if low < draw < high]
         return [trim.UPPER_HALF if draw >= high else trim.UPPER_HALF - 1 for draw in draws]
@@ -402,23 +516,30 @@ class TrimOutcome:
     decisions: int
     rounds: int
     ngspice_runs: int
+    thresholds: dict
 
 
 def trim_comparator(header, netlist, folder, seed, vdd, vcm, name="comparator_trim"):
     """Untrimmed threshold, noise estimate, the tester's search and the residual offset."""
-    comparator = Comparator(header, netlist, folder, vdd, vcm, name=name)
+    comparator = Comparator(header, netlist, folder, vdd, vcm, name=name, nominal_first=True)
     try:
-        untrimmed = comparator.thresholds({0: [-SPAN, SPAN]}, UNTRIMMED_RESOLUTION, LEVELS)[0]
-
         # The noise comes from the nominal comparator at the corner, because a sample's
         # mismatch can leave one side of the pair nearly off at the integration bias
         # (input-referred densities a thousand times the nominal ones were seen). The
-        # kit draws the same mismatch again after the second reset.
-        decisions, comparator.decisions = comparator.decisions, {}
-        comparator.command("alterparam mismatch_factor=0\nreset")
+        # run starts on nominal devices, and the reset that restores the header's
+        # mismatch draws the sample from the seed, the same as a fresh start does.
         sigma = comparator.noise_sigma(0.0)
-        comparator.command("alterparam mismatch_factor=1\nreset")
-        comparator.decisions = decisions
+        comparator.apply_mismatch()
+
+        # Untrimmed threshold within 4 sigma of the largest allowed spread, else
+        # within the whole span, keeping the decisions already simulated
+        try:
+            untrimmed = comparator.thresholds({0: [-UNTRIMMED_SPAN, UNTRIMMED_SPAN]},
+                                              UNTRIMMED_RESOLUTION, LEVELS)[0]
+        except SimulationError as error:
+            if "outside" not in str(error):
+                raise
+            untrimmed = comparator.thresholds({0: [-SPAN, SPAN]}, UNTRIMMED_RESOLUTION, LEVELS)[0]
 
         generator = np.random.default_rng(seed)
         result = trim.search(NoisyReader(comparator, sigma, generator))
@@ -437,8 +558,9 @@ def trim_comparator(header, netlist, folder, seed, vdd, vcm, name="comparator_tr
             residual = comparator.thresholds({result.word: [low, high]}, RESOLUTION, LEVELS)[result.word]
     finally:
         comparator.close()
+    thresholds = NoisyReader(comparator, sigma, None).known()
     return TrimOutcome(result.word, result.balance, result.reads, untrimmed, residual, sigma,
-                       len(comparator.decisions), comparator.rounds, Comparator.starts)
+                       len(comparator.decisions), comparator.rounds, Comparator.starts, thresholds)
 
 
 def environment_trim():
@@ -458,6 +580,7 @@ def main():
     print(f"vos_untrimmed_mv = {outcome.untrimmed * 1e3:.4f}")
     print(f"noise_sigma_mv = {outcome.noise_sigma * 1e3:.4f}")
     print(f"decisions = {outcome.decisions}")
+    print(f"rounds = {outcome.rounds}")
     print(f"ngspice_runs = {outcome.ngspice_runs}")
 
 

@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from sar10 import trim
-from sar10.comparator_trim import Comparator, SimulationError
+from sar10.comparator_trim import PRECISE_RELTOL, Comparator, SimulationError
 
-RESOLUTION = 60e-6
+# A step is the difference of two thresholds, each within half of this
+RESOLUTION = 100e-6
 NEAR_ZERO = (-2, -1, 0, 1, 2)
 ANCHOR_SPAN = 4e-3
 END_SPAN = 160e-3
@@ -250,7 +251,8 @@ def main():
     # make trim-scan names a folder here, and then every word is measured
     scan = os.environ.get("SAR10_TRIM_SCAN")
     words = carry_words()
-    comparator = Comparator(header, netlist, folder, vdd, vcm, name="comparator_trim_dac")
+    comparator = Comparator(header, netlist, folder, vdd, vcm, name="comparator_trim_dac",
+                            reltol=PRECISE_RELTOL)
     try:
         thresholds = measure(comparator, words)
         if scan:
@@ -260,7 +262,9 @@ def main():
                          if word % stride == 0 or abs(word) == trim.WORD_HIGH]
                 thresholds = measure(comparator, batch, thresholds)
         else:
-            sigma = comparator.noise_sigma(thresholds[0])
+            # Equal inputs, as in the trim bench: at the integration bias the estimate
+            # rises from 0.48 to 0.87 mV at tt for 31 uV between the inputs
+            sigma = comparator.noise_sigma(0.0)
     finally:
         comparator.close()
     steps, step_max, range_min = step_figures(thresholds)

@@ -43,3 +43,23 @@ def test_codes_that_fall_with_the_input_fail():
     decisions.decide([(0, -1e-3), (0, 1e-3)])
     with pytest.raises(adc_trim.SearchError, match="do not rise"):
         decisions.bracket(0, -np.inf, np.inf)
+
+
+def hints_from_comparator(offset, step=1e-3, words=(-2, -1, 0, 1, 2, 7, 8)):
+    return {word: offset + step * word for word in words}
+
+
+@pytest.mark.parametrize("hint_shift", [0.0, 0.05e-3, 3e-3])
+def test_hints_batch_tests_without_changing_the_reads(hint_shift):
+    offset = 0.3e-3
+    plain = FakeConverter(offset)
+    found_plain = adc_trim.search(plain, 0.48e-3, 11)
+    hinted = FakeConverter(offset)
+    found_hinted = adc_trim.search(hinted, 0.48e-3, 11, hints_from_comparator(offset + hint_shift))
+    assert (found_hinted.word, found_hinted.balance, found_hinted.reads) == \
+        (found_plain.word, found_plain.balance, found_plain.reads)
+    assert found_hinted.residual == pytest.approx(found_plain.residual, abs=2 * found_plain.resolution)
+    if hint_shift < 0.1e-3:
+        assert hinted.runs < plain.runs / 2
+    else:
+        assert hinted.runs <= plain.runs + 2
