@@ -36,10 +36,15 @@ test: cosim
 
 # Sign-off of both configurations, whole, then the list of what is still open.
 # It prints the runs' wall and CPU time and each bench's time.
+# The converter's sine bench runs four ngspice processes and adc_dc one more at
+# tt, so five jobs keep about eight processes on eight cores. With eight jobs the
+# cores were oversubscribed: signoff/sar10.toml took 182 CPU-minutes in 26
+# minutes, and 170 in 24 minutes with six (commit 7dc5bd7).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 signoff: cosim layout
 	@start=$$(date +%s); status=0; \
-	signoff run signoff/sar10_cdac.toml || status=$$?; \
-	signoff run signoff/sar10.toml || status=$$?; \
+	signoff run signoff/sar10_cdac.toml -j $(SIGNOFF_JOBS) || status=$$?; \
+	signoff run signoff/sar10.toml -j $(SIGNOFF_JOBS) || status=$$?; \
 	echo "signoff runs took $$(( $$(date +%s) - start )) s. CPU time (user, system) of this shell, then of the runs:"; \
 	times; \
 	python3 -m sar10.run_times build/signoff/sar10/report.json || status=1; \
@@ -71,7 +76,7 @@ layout:
 	@test -s build/layout/sar10_cdac.gds || { echo "Magic wrote no layout"; exit 1; }
 
 # Every adjacent step of the trim on the nominal comparator at the three corners,
-# not part of CI. Thresholds go to build/trim_scan/CORNER.csv, the summary to
+# not part of CI, about an hour on three cores. Thresholds go to build/trim_scan/CORNER.csv, the summary to
 # build/trim_scan/summary.txt.
 TRIM_SCAN_JOBS ?= 3
 trim-scan:

@@ -123,7 +123,7 @@ temperature and supply is in ``doc/crossings.rst``.
 Results
 -------
 
-Figures from ``make check`` on a clean clone of commit be48a1e, at tt (1.8 V,
+Figures from ``make check`` on a clean clone of commit 7dc5bd7, at tt (1.8 V,
 27 C) unless a corner is named (ss_cold is ss, 1.7 V, -40 C, ff_hot is ff,
 1.9 V, 85 C). Converter figures come from the whole converter with the logic
 in the loop, the array extracted and the other blocks as schematics. Block
@@ -170,28 +170,28 @@ figures are from the schematics. The transients carry no device noise.
      - 0.25 / 0.43 / 0.16 mV differential
      - ``adc_decisions``, tt / ss_cold / ff_hot
    * - Trim search through DOUT, nominal comparator
-     - word 0, 0.009 mV left, 27 conversions
+     - word 0, 0.032 mV left, 24 conversions in 5 runs
      - ``adc_dc``, tt
    * - Comparator offset after trim, 20 samples a corner
-     - worst sample 0.36 / 0.32 / 0.36 mV
+     - worst sample 0.44 / 0.33 / 0.64 mV
      - ``comparator_trim``, tt / ss_cold / ff_hot
    * - Comparator offset before trim, sigma of 20 samples
-     - 4.08 / 4.18 / 4.31 mV
+     - 4.07 / 4.18 / 4.28 mV
      - ``comparator_trim``, tt / ss_cold / ff_hot
    * - Largest trim step (words near zero, every carry, the ends)
-     - 0.64 / 0.38 / 0.86 mV
+     - 0.63 / 0.40 / 0.88 mV
      - ``comparator_trim_dac``, tt / ss_cold / ff_hot
    * - Smaller one-sided trim range
-     - 60.7 / 37.0 / 81.2 mV
+     - 60.8 / 37.0 / 81.1 mV
      - ``comparator_trim_dac``, tt / ss_cold / ff_hot
-   * - Comparator input-referred noise, ``.noise`` estimate
-     - 0.60 / 0.78 / 0.45 mV rms
+   * - Comparator input-referred noise, ``.noise`` estimate at equal inputs
+     - 0.48 / 0.77 / 0.43 mV rms
      - ``comparator_trim_dac``, tt / ss_cold / ff_hot
    * - Comparator kick with 100 and 300 ohm holds, peak differential and common mode
      - -2.08 and -3.47 / 1.92 and -3.68 / 1.96 and -3.01 mV
      - ``comparator_trim_dac``, tt / ss_cold / ff_hot
    * - Comparator decision, 0.5 mV overdrive
-     - 3.96 / 5.91 / 2.98 ns
+     - 3.97 / 5.91 / 2.97 ns
      - ``comparator_delay``, tt / ss_cold / ff_hot
    * - Sampling switch SFDR, full-scale sine, loaded by the array
      - 102.8 / 98.8 / 108.3 dB
@@ -207,13 +207,43 @@ The comparator's noise estimate is over the plan's 0.35 mV budget at every
 corner. It is taken at an integration bias with the tail current below that of
 a real decision, so it likely reads high. The converter's transients carry no
 noise, so the SNDR above does not include it. Added to the quantization noise,
-0.45 to 0.78 mV rms would bring an ideal record's 61.5 dB to 57.8 to 59.9 dB,
+0.43 to 0.77 mV rms would bring an ideal record's 61.5 dB to 57.9 to 60.0 dB,
 still over the 56 dB limit.
 
 The untrimmed offset is set by the low-Vt input pair, 16/0.5 um, whose gate
 capacitance counts in the top-plate parasitic. The trim step follows the pair's
 I/gm, about 2.3 times larger at ff_hot than at ss_cold, and every step stays
 under 1.2 mV.
+
+``make trim-scan`` measured every one of the 254 adjacent steps of the nominal
+comparator (schematic) at each corner, each threshold within 50 uV, on commit
+7dc5bd7 (56 minutes on three cores):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Largest step
+     - Smallest step
+     - Smaller one-sided range
+   * - tt
+     - 0.641 mV at -122|-121
+     - 0.169 mV
+     - 60.77 mV
+   * - ss_cold
+     - 0.397 mV at +2|+3
+     - 0.146 mV
+     - 36.96 mV
+   * - ff_hot
+     - 0.875 mV at +0|+1
+     - 0.397 mV
+     - 81.10 mV
+
+No step is above 1.2 mV and none falls. At tt and ss_cold the largest step lies
+between words that the CI bench does not measure; it exceeds the bench's figure
+(``comparator_trim_dac`` in the clean-clone run of 7dc5bd7) by 0.016 mV at tt and
+by under 0.001 mV at ss_cold.
 
 Layout
 ------

@@ -187,8 +187,11 @@ stands in ``signoff/pending`` until it has one.
        in four parts side by side with device bypass on. The search through the
        converter runs at tt only.
      - The run and bench times of the clean-clone CI runs in the README. The
-       run of 5133177 took 48 minutes and 300 CPU-minutes, over the budget,
-       because each of the comparator's 254 trim units is its own device. It
+       run of 5133177 took 48 minutes and 300 CPU-minutes, because each of the
+       comparator's 254 trim units is its own device. The run of 7dc5bd7, with
+       the trim bench, the converter search and the decision-time bench made
+       cheaper (design failure notes, "CI: the per-unit trim bank and the run
+       time"), took 27 minutes and 183 CPU-minutes, still over the 170. It
        stands in ``signoff/pending``.
    * - R18
      - The first command ran 24 minutes and printed nothing until the end, and

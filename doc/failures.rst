@@ -344,5 +344,9 @@ CPU-minutes. Measured on one core, without changing any circuit:
   at word 0 and in one at word 3, came out in order. Every converter bench keeps
   trtol at 1.
 
-The remaining overrun, if any, stands in ``signoff/pending`` with the figures of
-the last clean-clone run in the README.
+The clean-clone run of 7dc5bd7 took 1,596 s and 183 CPU-minutes with the 64
+sine codes unchanged. The sine record (about 62 CPU-minutes) and ``adc_dc`` with
+the search (about 46) are now the largest parts. With eight jobs the sine's four
+processes and the search's second one oversubscribe the cores, and every process
+ran slower: ``signoff/sar10.toml`` took 170 CPU-minutes with six jobs, so
+``make check`` runs five. The rest of the overrun stands in ``signoff/pending``.

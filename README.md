@@ -30,7 +30,7 @@ Longer records, outside CI:
 | Command | What it runs |
 |---|---|
 | `make sine` | the 64-conversion sine record at tt, with its codes |
-| `make trim-scan` | every one of the 254 adjacent trim steps at the three corners |
+| `make trim-scan` | every one of the 254 adjacent trim steps at the three corners, about an hour on three cores (results in the datasheet) |
 | `make crossings` | the block benches at the crossings of the supply and temperature ranges, the one-pass trim drift and the 1 ms EN-low run |
 | `make layout` | the DAC array into `build/layout/` |
 
@@ -54,7 +54,7 @@ The sign-off is `signoff`, a tool that the project needs on the machine (it is n
 
 ## Results
 
-Figures from `make check` on a clean clone of commit be48a1e (2026-12-21), with `shared/` beside it and an empty HOME. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The converter figures come from the whole converter on transistors with the logic in the loop, the DAC array extracted from its layout and the switch, drivers and comparator as schematics. The block figures are from the schematics, and the array's own figures from its extraction. No figure comes from the model, which is not built yet.
+Figures from `make check` on a clean clone of commit 7dc5bd7 (2026-12-21), with nothing beside it and an empty HOME (run 3 below). The 64 sine codes are the same as in the clean-clone run of be48a1e. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The converter figures come from the whole converter on transistors with the logic in the loop, the DAC array extracted from its layout and the switch, drivers and comparator as schematics. The block figures are from the schematics, and the array's own figures from its extraction. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -65,13 +65,14 @@ Figures from `make check` on a clean clone of commit be48a1e (2026-12-21), with 
 | gain_error (coded range ±full_scale_v/2) | reported | 3.72% (±1.157 V) | 3.21% (±1.163 V) | 4.34% (±1.150 V) | |
 | offset_error | reported | 0 LSB | 0.5 LSB | 0 LSB | |
 | decision_residue, largest residue of a wrong decision (project row) | ≤ 0.1 LSB | 0 | 0 | 0 | met, 50 decisions a corner |
-| converter_trim_residual, tester's search through DOUT (project row) | ≤ 1.5 mV | 0.009 mV | | | met, nominal comparator |
-| trimmed_offset, worst of 20 samples | ≤ 1.5 mV | 0.36 mV | 0.32 mV | 0.36 mV | met |
-| untrimmed_sigma, 20 samples (project row) | ≤ 8 mV | 4.08 mV | 4.18 mV | 4.31 mV | met |
-| trim_step, largest adjacent step near zero, at every carry and the ends (project row) | ≤ 1.2 mV | 0.64 mV | 0.38 mV | 0.86 mV | met |
-| trim_range, smaller one-sided range (project row) | ≥ 32 mV | 60.7 mV | 37.0 mV | 81.2 mV | met |
-| comparator noise, `.noise` estimate (stretch) | ≤ 0.35 mV | 0.60 mV | 0.78 mV | 0.45 mV | not met, printed |
-| decision_time, 0.5 mV overdrive | ≤ 20 ns | 3.96 ns | 5.91 ns | 2.98 ns | met |
+| converter_trim_residual, tester's search through DOUT (project row) | ≤ 1.5 mV | 0.032 mV | | | met, nominal comparator, 24 conversions in 5 runs |
+| trimmed_offset, worst of 20 samples | ≤ 1.5 mV | 0.44 mV | 0.33 mV | 0.64 mV | met |
+| untrimmed_sigma, 20 samples (project row) | ≤ 8 mV | 4.07 mV | 4.18 mV | 4.28 mV | met |
+| trim_step, largest adjacent step near zero, at every carry and the ends (project row) | ≤ 1.2 mV | 0.63 mV | 0.40 mV | 0.88 mV | met |
+| every one of the 254 steps, `make trim-scan` on 7dc5bd7 (outside CI) | ≤ 1.2 mV | 0.64 mV | 0.40 mV | 0.88 mV | met |
+| trim_range, smaller one-sided range (project row) | ≥ 32 mV | 60.8 mV | 37.0 mV | 81.1 mV | met |
+| comparator noise, `.noise` estimate at equal inputs (stretch) | ≤ 0.35 mV | 0.48 mV | 0.77 mV | 0.43 mV | not met, printed |
+| decision_time, 0.5 mV overdrive | ≤ 20 ns | 3.97 ns | 5.91 ns | 2.97 ns | met |
 | switch_sfdr, full-scale sine, switch loaded by the array | ≥ 68 dB | 102.8 dB | 98.8 dB | 108.3 dB | met |
 | switch_startup | ≤ 2 cycles | 0.43 | 0.44 | 0.43 | met |
 | switch_stress, power-up, reset, EN, channel change, power-down in hold | ≤ 1.95 V | 1.816 V | 1.734 V | 1.910 V | met |
@@ -83,7 +84,7 @@ Figures from `make check` on a clean clone of commit be48a1e (2026-12-21), with 
 | model_agreement, model_sndr, yield_agreement | | | | | model not built |
 | logic_failures, logic_reset, logic slack and routing | | | | | logic bench and flow not built |
 
-(1) The transient carries no device noise, so the SNDR holds quantization, distortion and decision errors but no thermal or comparator noise. Added to the 0.68 mV rms of quantization, the comparator's noise estimate of 0.45 to 0.78 mV rms would take about 1.6 to 3.7 dB off it (58.5 dB from 62.2 dB at the worst), which still meets the row. The model is to carry that noise. Each of the four parts of the record drops its first four conversions after reset (datasheet, Rules of use).
+(1) The transient carries no device noise, so the SNDR holds quantization, distortion and decision errors but no thermal or comparator noise. Added to the 0.68 mV rms of quantization, the comparator's noise estimate of 0.43 to 0.77 mV rms would take about 1.5 to 3.6 dB off it (58.6 dB from 62.2 dB at the worst), which still meets the row. The model is to carry that noise. Each of the four parts of the record drops its first four conversions after reset (datasheet, Rules of use).
 
 (2) Analog supply and references only. The logic and the d_cosim bridges draw nothing from VDD in these runs, so the logic's power is not included.
 
@@ -93,30 +94,33 @@ Every open item, with its reason, is in `signoff/pending`.
 
 ### CI time
 
-Two clean-clone runs of `.ci/run` with an empty HOME on this 8-core machine:
+Clean-clone runs of `.ci/run` with an empty HOME on this 8-core machine:
 
-| Run | Commit | Beside the clone | Whole run | Sign-off | CPU of the sign-off |
+| Run | Commit | Beside the clone | Jobs | Whole run | Sign-off | CPU of the sign-off |
+|---|---|---|---|---|---|---|
+| 1 | be48a1e | `shared/` | 8 | 3,025 s | 3,000 s | not printed (1) |
+| 2 | 5133177 | nothing | 8 | 2,883 s | 2,861 s | 300 min (298 user, 2 system) |
+| 3 | 7dc5bd7 | nothing | 8 | 1,596 s | 1,563 s | 183 min (182 user, 2 system) |
+
+(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A `make crossings` run on two cores shared the machine for the whole of run 1 and the first half of run 2, and the last minutes of `make trim-scan` on two cores the first five minutes of run 3.
+
+`signoff run signoff/sar10.toml -j 6` on the same commit, not from a clean clone, took 1,445 s and 170 CPU-minutes: with eight jobs the sine bench's four processes and the search's second process oversubscribe the cores, and every process runs slower. `make check` now runs five jobs.
+
+Bench times of run 3, from the run folders (`make signoff` prints them), and the budget a bench takes from the 170 CPU-minutes:
+
+| Bench | Runs | Longest run | All runs | Processes | CPU budget |
 |---|---|---|---|---|---|
-| 1 | be48a1e | `shared/` | 3,025 s | 3,000 s | not printed (1) |
-| 2 | 5133177 | nothing | 2,883 s | 2,861 s | 300 min (298 user, 2 system) |
+| adc_sine | 1 | 1,324 s | 1,324 s | four side by side | 62 min |
+| comparator_trim | 60 | 79 s | 3,325 s | one | 39 min |
+| adc_dc (at tt with the search through DOUT beside the DC run) | 3 | 1,517 s | 3,078 s | two at tt | 46 min |
+| comparator_trim_dac | 3 | 602 s | 1,688 s | one | 20 min |
+| adc_decisions | 3 | 305 s | 878 s | one | 10 min |
+| comparator_delay | 3 | 70 s | 199 s | one | 2.5 min |
+| switch_startup | 3 | 70 s | 193 s | one | 2.5 min |
+| switch_sfdr | 3 | 25 s | 69 s | one | 1 min |
+| sar10_cdac configuration, DRC, LVS, extraction and its fault | | | about 30 s | | 0.5 min |
 
-(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A `make crossings` run on two cores shared the machine for the whole of run 1 and the first half of run 2.
-
-Bench times of run 2, from the run folders (`make signoff` prints them):
-
-| Bench | Runs | Longest run | All runs |
-|---|---|---|---|
-| comparator_trim | 60 | 327 s | 11,383 s |
-| adc_dc (at tt with the search through DOUT) | 3 | 2,647 s | 4,512 s |
-| adc_sine (four processes side by side) | 1 | 1,614 s | 1,614 s |
-| comparator_trim_dac | 3 | 598 s | 1,652 s |
-| adc_decisions | 3 | 213 s | 603 s |
-| comparator_delay | 3 | 167 s | 478 s |
-| switch_startup | 3 | 49 s | 143 s |
-| switch_sfdr | 3 | 21 s | 60 s |
-| sar10_cdac configuration, DRC, LVS, extraction and its fault | | | about 30 s |
-
-This is over the budget of 30 minutes on 8 cores and 170 CPU-minutes, by 18 minutes and 130 CPU-minutes. Each trim unit of the comparator is its own device, 254 in all, so that every unit draws its own mismatch, and that makes a comparator decision about 2.3 times and a converter run about 1.4 times slower than with the first comparator. The 60 trim samples take 11,383 s of run time alone, and the search through DOUT adds about 1,800 s to the tt run of `adc_dc`. On a 2-core machine the run would take about 150 minutes, past CI's 120-minute limit, so the trim benches' cost is the first thing to cut. The item stands in `signoff/pending`.
+Each bench's budget is its share of the run's 183 CPU-minutes, in proportion to the time of its processes (the DC run beside the search at tt counted). Together they are over the 170 CPU-minutes in all and leave nothing for the model, the logic's bench and its flow (about 40 CPU-minutes more), so the item stands in `signoff/pending`. The whole run fits the 30 minutes on 8 cores; on 2 cores its 183 CPU-minutes would take about 95 minutes, within CI's 120.
 
 ## Layout of the repository
 
