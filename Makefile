@@ -37,10 +37,10 @@ test: cosim
 # Sign-off of both configurations, whole, then the list of what is still open.
 # It prints the runs' wall and CPU time and each bench's time.
 # The converter's sine bench runs four ngspice processes and adc_dc one more at
-# tt, so five jobs keep about eight processes on eight cores. With eight jobs the
-# cores were oversubscribed: signoff/sar10.toml took 182 CPU-minutes in 26
-# minutes, and 170 in 24 minutes with six (commit 7dc5bd7).
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
+# tt, so a few jobs already fill eight cores. Clean-clone CI runs took 183
+# CPU-minutes in 27 minutes with eight jobs (7dc5bd7) and 146 in 23 minutes with
+# five (2b58cab): every process runs slower on a crowded machine.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 signoff: cosim layout
 	@start=$$(date +%s); status=0; \
 	signoff run signoff/sar10_cdac.toml -j $(SIGNOFF_JOBS) || status=$$?; \
