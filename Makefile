@@ -37,10 +37,11 @@ test: cosim
 # Sign-off of both configurations, whole, then the list of what is still open.
 # It prints the runs' wall and CPU time and each bench's time.
 # The converter's sine bench runs four ngspice processes and adc_dc one more at
-# tt, so a few jobs already fill eight cores. Clean-clone CI runs took 183
-# CPU-minutes in 27 minutes with eight jobs (7dc5bd7) and 146 in 23 minutes with
-# five (2b58cab): every process runs slower on a crowded machine.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# tt, so a few jobs already fill eight cores, and every process runs slower on a
+# crowded machine. Clean-clone CI runs took 183 CPU-minutes in 27 minutes with
+# eight jobs (7dc5bd7), 146 in 23 minutes with five (2b58cab) and 152 in 29
+# minutes with four (f2173c5).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 signoff: cosim layout
 	@start=$$(date +%s); status=0; \
 	signoff run signoff/sar10_cdac.toml -j $(SIGNOFF_JOBS) || status=$$?; \

@@ -308,8 +308,8 @@ mismatch), a comparator decision takes about 2.3 times and a converter run about
 5133177 took 2,883 s and 300 CPU-minutes, against 30 minutes and 170
 CPU-minutes. Measured on one core, without changing any circuit:
 
-- A comparator decision costs about 0.9 s, nearly all of it in the regeneration,
-  so a shorter reset phase gains little. Stopping the transient at the end of the
+- A comparator decision cost about 1.3 s at reltol 2e-5, nearly all of it in the
+  regeneration, so a shorter reset phase gains little. Stopping the transient at the end of the
   compare phase of the last cycle (the latch output is read there, before the
   clock falls) takes a quarter off, reltol = 1e-4 with device bypass about half
   (see "Comparator trim bench: solver tolerance").
@@ -345,8 +345,10 @@ CPU-minutes. Measured on one core, without changing any circuit:
   trtol at 1.
 
 The clean-clone run of 7dc5bd7 took 1,596 s and 183 CPU-minutes with the 64
-sine codes unchanged. The sine record (about 62 CPU-minutes) and ``adc_dc`` with
-the search (about 46) are now the largest parts. With eight jobs the sine's four
-processes and the search's second one oversubscribe the cores, and every process
-ran slower: ``signoff/sar10.toml`` took 170 CPU-minutes with six jobs, so
-``make check`` runs five. The rest of the overrun stands in ``signoff/pending``.
+sine codes unchanged. With eight sign-off jobs the sine's four processes and
+the search's second one oversubscribe the cores, and every process ran slower:
+the clean-clone run of 2b58cab with five jobs took 1,395 s and 146 CPU-minutes
+(four jobs: 1,739 s and 152). The sine record (52 CPU-minutes) and ``adc_dc``
+with the search (36) are the largest parts. The budget is met, with 24
+CPU-minutes left of the 40 the plan keeps for the model and the logic's bench
+and flow; that shortfall stands in ``signoff/pending``.

@@ -94,33 +94,35 @@ Every open item, with its reason, is in `signoff/pending`.
 
 ### CI time
 
-Clean-clone runs of `.ci/run` with an empty HOME on this 8-core machine:
+Clean-clone runs of `.ci/run` with an empty HOME on this 8-core machine. Jobs is the number of sign-off jobs (`make check` runs five):
 
 | Run | Commit | Beside the clone | Jobs | Whole run | Sign-off | CPU of the sign-off |
 |---|---|---|---|---|---|---|
 | 1 | be48a1e | `shared/` | 8 | 3,025 s | 3,000 s | not printed (1) |
 | 2 | 5133177 | nothing | 8 | 2,883 s | 2,861 s | 300 min (298 user, 2 system) |
 | 3 | 7dc5bd7 | nothing | 8 | 1,596 s | 1,563 s | 183 min (182 user, 2 system) |
+| 4 | 2b58cab | `shared/` | 5 | 1,395 s | 1,373 s | 146 min (145 user, 1 system) |
+| 5 | f2173c5 | nothing | 4 | 1,739 s | 1,717 s | 152 min (150 user, 1 system) |
 
-(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A `make crossings` run on two cores shared the machine for the whole of run 1 and the first half of run 2, and the last minutes of `make trim-scan` on two cores the first five minutes of run 3.
+(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A `make crossings` run on two cores shared the machine for the whole of run 1 and the first half of run 2, and the last minutes of `make trim-scan` on two cores the first five minutes of run 3. Runs 3 to 5 gave the same figures, value for value.
 
-`signoff run signoff/sar10.toml -j 6` on the same commit, not from a clean clone, took 1,445 s and 170 CPU-minutes: with eight jobs the sine bench's four processes and the search's second process oversubscribe the cores, and every process runs slower. `make check` now runs five jobs.
+Run 4 is within the budget of 30 minutes on 8 cores and 170 CPU-minutes. It leaves 24 CPU-minutes for the model, the logic's bench and its flow, which the plan expects to take about 40: that shortfall stands in `signoff/pending`. On 2 cores its 146 CPU-minutes would take about 75 minutes, within CI's 120. With eight jobs the sine bench's four processes and the search's second process oversubscribe the cores and every process runs slower (run 3); four jobs gave no further gain (run 5).
 
-Bench times of run 3, from the run folders (`make signoff` prints them), and the budget a bench takes from the 170 CPU-minutes:
+Bench times of run 4, from the run folders (`make signoff` prints them), and each bench's share of its CPU time (the budget line a bench takes):
 
 | Bench | Runs | Longest run | All runs | Processes | CPU budget |
 |---|---|---|---|---|---|
-| adc_sine | 1 | 1,324 s | 1,324 s | four side by side | 62 min |
-| comparator_trim | 60 | 79 s | 3,325 s | one | 39 min |
-| adc_dc (at tt with the search through DOUT beside the DC run) | 3 | 1,517 s | 3,078 s | two at tt | 46 min |
-| comparator_trim_dac | 3 | 602 s | 1,688 s | one | 20 min |
-| adc_decisions | 3 | 305 s | 878 s | one | 10 min |
-| comparator_delay | 3 | 70 s | 199 s | one | 2.5 min |
-| switch_startup | 3 | 70 s | 193 s | one | 2.5 min |
-| switch_sfdr | 3 | 25 s | 69 s | one | 1 min |
+| adc_sine | 1 | 819 s | 819 s | four side by side | 52 min |
+| adc_dc (at tt with the search through DOUT beside the DC run) | 3 | 970 s | 1,824 s | two at tt (the DC run 425 s) | 36 min |
+| comparator_trim | 60 | 37 s | 1,659 s | one | 27 min |
+| comparator_trim_dac | 3 | 407 s | 1,133 s | one | 18 min |
+| adc_decisions | 3 | 177 s | 515 s | one | 8 min |
+| comparator_delay | 3 | 51 s | 139 s | one | 2.2 min |
+| switch_startup | 3 | 49 s | 136 s | one | 2.2 min |
+| switch_sfdr | 3 | 21 s | 56 s | one | 0.9 min |
 | sar10_cdac configuration, DRC, LVS, extraction and its fault | | | about 30 s | | 0.5 min |
 
-Each bench's budget is its share of the run's 183 CPU-minutes, in proportion to the time of its processes (the DC run beside the search at tt counted). Together they are over the 170 CPU-minutes in all and leave nothing for the model, the logic's bench and its flow (about 40 CPU-minutes more), so the item stands in `signoff/pending`. The whole run fits the 30 minutes on 8 cores; on 2 cores its 183 CPU-minutes would take about 95 minutes, within CI's 120.
+Each share is the run's 146 CPU-minutes in proportion to the time of the bench's processes.
 
 ## Layout of the repository
 
