@@ -191,11 +191,10 @@ stands in ``signoff/pending`` until it has one.
        comparator's 254 trim units is its own device. The run of 7dc5bd7, with
        the trim bench, the converter search and the decision-time bench made
        cheaper (design failure notes, "CI: the per-unit trim bank and the run
-       time"), took 27 minutes and 183 CPU-minutes with eight sign-off jobs, and
-       the run of 2b58cab with five jobs 23 minutes and 146 CPU-minutes, within
-       the budget. That leaves 24 CPU-minutes of the 40 the plan keeps for the
-       model and the logic's bench and flow; the shortfall stands in
-       ``signoff/pending``.
+       time"), took 27 minutes and 183 CPU-minutes with eight sign-off jobs.
+       With five jobs, the run of 2b58cab took 23 minutes and 146 CPU-minutes,
+       within the budget, but the run of ca360f0 (the same benches) 30 minutes
+       and 185 CPU-minutes. The item stands in ``signoff/pending``.
    * - R18
      - The first command ran 24 minutes and printed nothing until the end, and
        the README had no prerequisites, wrong commit names and no licence.

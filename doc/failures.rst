@@ -349,6 +349,9 @@ sine codes unchanged. With eight sign-off jobs the sine's four processes and
 the search's second one oversubscribe the cores, and every process ran slower:
 the clean-clone run of 2b58cab with five jobs took 1,395 s and 146 CPU-minutes
 (four jobs: 1,739 s and 152). The sine record (52 CPU-minutes) and ``adc_dc``
-with the search (36) are the largest parts. The budget is met, with 24
-CPU-minutes left of the 40 the plan keeps for the model and the logic's bench
-and flow; that shortfall stands in ``signoff/pending``.
+with the search (36) are the largest parts. A second clean-clone run with five
+jobs (ca360f0, the same benches) took 1,791 s and 185 CPU-minutes, with the same
+figures: the machine runs the same work a quarter slower in some runs, so the
+budget is met in one run of two, and even then only 24 of the 40 CPU-minutes
+that the plan keeps for the model and the logic's bench and flow are left. The
+item stands in ``signoff/pending``.

@@ -103,12 +103,13 @@ Clean-clone runs of `.ci/run` with an empty HOME on this 8-core machine. Jobs is
 | 3 | 7dc5bd7 | nothing | 8 | 1,596 s | 1,563 s | 183 min (182 user, 2 system) |
 | 4 | 2b58cab | `shared/` | 5 | 1,395 s | 1,373 s | 146 min (145 user, 1 system) |
 | 5 | f2173c5 | nothing | 4 | 1,739 s | 1,717 s | 152 min (150 user, 1 system) |
+| 6 | ca360f0 | nothing | 5 | 1,791 s | 1,767 s | 185 min (183 user, 1 system) |
 
-(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A `make crossings` run on two cores shared the machine for the whole of run 1 and the first half of run 2, and the last minutes of `make trim-scan` on two cores the first five minutes of run 3. Runs 3 to 5 gave the same figures, value for value.
+(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A `make crossings` run on two cores shared the machine for the whole of run 1 and the first half of run 2, and the last minutes of `make trim-scan` on two cores the first five minutes of run 3. Runs 3 to 6 gave the same figures, value for value. Nothing else ran on the machine during runs 4 to 6.
 
-Run 4 is within the budget of 30 minutes on 8 cores and 170 CPU-minutes. It leaves 24 CPU-minutes for the model, the logic's bench and its flow, which the plan expects to take about 40: that shortfall stands in `signoff/pending`. On 2 cores its 146 CPU-minutes would take about 75 minutes, within CI's 120. With eight jobs the sine bench's four processes and the search's second process oversubscribe the cores and every process runs slower (run 3); four jobs gave no further gain (run 5).
+Runs 4 and 6 are the same configuration, five jobs on commits whose benches are identical, yet run 6 took 28% longer and 27% more CPU time: the same work runs at different speeds on this machine from one run to the next. Run 4 is within the budget of 30 minutes on 8 cores and 170 CPU-minutes, and leaves 24 CPU-minutes for the model, the logic's bench and its flow, which the plan expects to take about 40; run 6 is within the 30 minutes but over the 170 CPU-minutes. The item stands in `signoff/pending`. On 2 cores, 146 to 185 CPU-minutes would take about 75 to 95 minutes, within CI's 120. With eight jobs the sine bench's four processes and the search's second process oversubscribe the cores and every process runs slower (run 3); four jobs gave no gain (run 5).
 
-Bench times of run 4, from the run folders (`make signoff` prints them), and each bench's share of its CPU time (the budget line a bench takes):
+Bench times of run 4, from the run folders (`make signoff` prints them), and each bench's share of its CPU time (the budget line a bench takes; in run 6 every bench took about a quarter longer):
 
 | Bench | Runs | Longest run | All runs | Processes | CPU budget |
 |---|---|---|---|---|---|
