@@ -77,8 +77,8 @@ layout:
 	@test -s build/layout/sar10_cdac.gds || { echo "Magic wrote no layout"; exit 1; }
 
 # Every adjacent step of the trim on the nominal comparator at the three corners,
-# not part of CI, about an hour on three cores. Thresholds go to build/trim_scan/CORNER.csv, the summary to
-# build/trim_scan/summary.txt.
+# not part of CI, about an hour on three cores. Thresholds go to
+# build/trim_scan/CORNER.csv, the summary to build/trim_scan/summary.txt.
 TRIM_SCAN_JOBS ?= 3
 trim-scan:
 	mkdir -p build/trim_scan

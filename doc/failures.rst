@@ -327,7 +327,9 @@ CPU-minutes. Measured on one core, without changing any circuit:
   the search on the decisions so far, follows it while the comparator alone's
   thresholds at the same corner make each outcome sure, and both ways past the
   first test in doubt, and runs all those tests in one converter run. Every read
-  still comes from a simulated conversion. On the unit-test converter (0.6 mV a
+  still comes from a simulated conversion; a batched conversion follows other
+  conversions rather than a reset, and two decisions at one word that disagree
+  by more than 0.25 mV fail the search. On the unit-test converter (0.6 mV a
   word, five offsets, hints exact) the runs fell from 18 to 33 to 4 to 7, and the
   conversions from 21 to 36 to 19 to 28.
 - The logic's XSPICE devices make ngspice cut its truncation-error tolerance

@@ -9,7 +9,8 @@ from sar10 import comparator_trim, trim
 RESIDUAL_LEVELS = 4
 MAX_SPREAD = 0.25e-3
 # A test is batched unasked when its level lies this many widths from the expected
-# threshold, and a search that needs more runs than a sequential one fails
+# threshold. A search that needs more than MAX_RUNS runs, about twice what one run
+# a decision took, fails.
 SURE = 3
 MAX_RUNS = 60
 
@@ -107,7 +108,9 @@ def plan(decisions, sigma, seed, hints):
     make each outcome sure, and stops at the first test in doubt. Both outcomes of
     that test are then followed the same way to their own next test in doubt. Every
     test listed is simulated, so the real search uses only simulated decisions; a
-    wrong expectation costs one more run, not a wrong read.
+    wrong expectation costs one more run, not a wrong read. A batched conversion
+    follows other conversions rather than a reset; where that moves a decision, two
+    decisions at one word disagree and the bracket fails the search beyond 0.25 mV.
     """
     needed, stopped = replay(decisions, sigma, seed, hints)
     if not stopped:
