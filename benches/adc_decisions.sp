@@ -10,7 +10,8 @@ vcm_source vcm_supply 0 {vcm}
 rvcm vcm_supply vcm 10
 
 * Clock, reset, enable
-vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+* 8 MHz, every edge a PWL point: a PULSE source loses some edges' breakpoints
+.include $ROOT/benches/sar10_clock.spice
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 580n 0 581n {vdd})
 rrst rst_source rst_n 50

@@ -1,4 +1,4 @@
-* SAR10 whole converter, 20 conversions of a near-Nyquist sine at -0.5 dBFS
+* SAR10 whole converter, 16 conversions of a near-Nyquist sine at -0.5 dBFS
 .include $ROOT/cells/sar10_core.spice
 .include $ROOT/benches/sar10_logic.spice
 
@@ -12,7 +12,8 @@ rvcm vcm_supply vcm 10
 * Clock, reset, enable
 * Reset is released in a low half of CLK, away from the rising edge, then the
 * logic tracks for six cycles and samples first at the edge at 1.375 us.
-vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+* 8 MHz, every edge a PWL point: a PULSE source loses some edges' breakpoints
+.include $ROOT/benches/sar10_clock.spice
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 580n 0 581n {vdd})
 rrst rst_source rst_n 50
@@ -39,13 +40,13 @@ xlogic clk rst_n en outp outn sample comp_clk
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd sar10_logic
 
-* 20 conversions. The bench script drops the first four, in which the switch's
-* boost capacitor and the references still recover from reset and move codes
-* near a threshold by up to 2 LSB.
+* 16 conversions, all kept. The first conversion after reset converts as the
+* later ones do: the errors once seen in the third and fourth were a PULSE
+* clock's lost breakpoints, which sampled those two 3.4 ns late.
 * KLU, device bypass and a 50 ns step ceiling take a third off the run time and
 * leave the codes as they were with the defaults.
 .options klu bypass=1
-.tran 5n 42u 0 50n
+.tran 5n 34u 0 50n
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(vdd) v(vrefp_supply) v(vcm_supply) i(vdd) i(vrefp_source) i(vcm_source)
 
@@ -56,13 +57,13 @@ set num_threads=1
 * the time, but 6 or 7 of its 64 codes move by one LSB.
 run
 
-* Power over the last 16 conversions, each source counted only if it delivers
+* Power over 16 whole periods of 2 us, each source counted only if it delivers
 let power_vdd = -v(vdd) * i(vdd)
 let power_vrefp = -v(vrefp_supply) * i(vrefp_source)
 let power_vcm = -v(vcm_supply) * i(vcm_source)
-meas tran vdd_average avg power_vdd from=10u to=42u
-meas tran vrefp_average avg power_vrefp from=10u to=42u
-meas tran vcm_average avg power_vcm from=10u to=42u
+meas tran vdd_average avg power_vdd from=2u to=34u
+meas tran vrefp_average avg power_vrefp from=2u to=34u
+meas tran vcm_average avg power_vcm from=2u to=34u
 let power_vdd_uw = vdd_average * 1e6
 let power_vrefp_uw = vrefp_average * 1e6
 let power_vcm_uw = vcm_average * 1e6

@@ -96,10 +96,12 @@ The supply may fall in any phase. The devices that a boosted node can reach are
 5 V devices, and a power-down during track keeps every 1.8 V device within
 1.95 V (``switch_startup``, ``stress_powerdown_track_v``).
 
-For an input at full scale near Nyquist, the first four conversions after reset
-or EN can differ by up to 2 LSB from the steady state (design failure notes,
-"Converter bench: codes after reset"). A DC input converts the same from the
-first conversion on (``first_conversion_diff_lsb`` of ``adc_dc``).
+The first conversion after reset converts as the later ones do. A DC input
+converts the same from the first conversion on (``first_conversion_diff_lsb`` of
+``adc_dc``), and the sine record's four parts keep every conversion from the
+first after reset. The errors once seen in the third and fourth conversions came
+from the bench's clock source (design failure notes, "Converter bench: codes
+after reset").
 
 Production trim
 ---------------

@@ -223,10 +223,35 @@ single long run had the same conversions at its own start. Each part now drops
 four conversions, and on the first converter the record then matched the long
 run in 60 of 64 codes. The other four were the long run's second and third
 conversions, which still carried the recovery, and two late codes that moved by
-2 and 1 LSB. The SNDR was 61.2 dB against 58.6 dB. The cause of the recovery is
-not known yet, and the datasheet's rules of use say that the first four
-conversions after reset can differ by up to 2 LSB for a full-scale input near
-Nyquist.
+2 and 1 LSB. The SNDR was 61.2 dB against 58.6 dB.
+
+The cause was the bench's clock, not a recovery. Eight conversions of the first
+part with no, one and two conversions dropped (schematic blocks, extracted
+array, at tt) differed from the record only in the conversions sampled at 5.375
+and 7.375 us, whichever conversion after reset they were, and there SAMPLE fell
+3.4 ns late. ngspice's PULSE source finds its next breakpoint from the time
+modulo the period, and the rounding of that remainder loses the breakpoint at
+the end of some rising edges: 36 of the 336 in 42 us, first at 3.875 us, as a
+PULSE source into a resistor shows on its own. A repeated PWL source loses 39.
+The converter's CLK node drives only the logic's input bridge, so nothing else
+holds a time point there; the solver stepped from the start of the edge to 4.1
+ns after it, and the bridge saw the edge there. Near Nyquist the input moves by
+about 3 mV differentially in 3.4 ns. Two of the 36 late edges fall on sampling
+instants in the first 42 us, the other 34 delay one bit cycle each.
+
+The converter benches now take their clock from ``benches/sar10_clock.spice``,
+a PWL source with every edge written out (made by ``python3 -m sar10.clock``),
+which loses none in 100 us. With it, the record with four conversions dropped
+from each part moved by one LSB at two of its 64 codes (62.32 dB against 62.21
+dB), the bit cycles that had started late now starting on time. With no
+conversion dropped, three more codes moved by one LSB against that record, two of
+them first conversions after reset (62.17 dB). On a straight line fitted to the
+record those two lie 0.04 and 0.02 LSB from a code transition, and the third
+0.27 LSB; each part now runs its conversions 8 us earlier than before, and the
+solver's time points shift with them, as codes near a transition also moved
+under ``xtrtol`` (see "CI: the per-unit trim bank and the run time"). Each part
+now keeps all of its 16 conversions, and the sine takes 64 conversions in place
+of 80.
 
 Drivers: kick turned differential at ss_cold
 --------------------------------------------

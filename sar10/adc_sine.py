@@ -17,7 +17,6 @@ CONVERSIONS = 64
 CYCLES = 31
 PARTS = 4
 PER_PART = CONVERSIONS // PARTS
-WARM_UP = 4
 PERIOD_S = 2e-6
 FIRST_SAMPLE_S = 1.375e-6
 AMPLITUDE_V = 1.133
@@ -31,9 +30,9 @@ class BenchError(Exception):
 
 
 def part_deck(header, netlist, part):
-    """Deck of one part, whose first kept conversion samples where conversion PER_PART * part + 1 does."""
+    """Deck of one part, whose first conversion samples where conversion PER_PART * part + 1 does."""
     text = DECK.read_text()
-    phase = (360.0 * FREQUENCY_HZ * PERIOD_S * (PER_PART * part + 1 - WARM_UP)) % 360.0
+    phase = (360.0 * FREQUENCY_HZ * PERIOD_S * (PER_PART * part + 1)) % 360.0
     if text.count(".param phase = 0\n") != 1:
         raise BenchError(f"{DECK}: no single '.param phase = 0' line to set")
     text = text.replace(".param phase = 0\n", f".param phase = {phase:.9f}\n")
@@ -67,11 +66,11 @@ def read_part(folder, log):
 
     time, vectors = read_columns(folder / "adc_sine_codes.txt", 11)
     edges, codes = done_codes(time, vectors[0], vectors[1:])
-    expected = FIRST_SAMPLE_S + DONE_AFTER_SAMPLE_S + PERIOD_S * np.arange(WARM_UP + PER_PART)
-    if codes.size != WARM_UP + PER_PART or np.max(np.abs(edges - expected)) > 20e-9:
+    expected = FIRST_SAMPLE_S + DONE_AFTER_SAMPLE_S + PERIOD_S * np.arange(PER_PART)
+    if codes.size != PER_PART or np.max(np.abs(edges - expected)) > 20e-9:
         raise BenchError(f"{folder}: {codes.size} DONE pulses at unexpected times, "
-                         f"{WARM_UP + PER_PART} expected")
-    return codes[WARM_UP:], powers
+                         f"{PER_PART} expected")
+    return codes, powers
 
 
 def main():

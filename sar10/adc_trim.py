@@ -6,7 +6,9 @@ import numpy as np
 
 from sar10 import comparator_trim, trim
 
-RESIDUAL_LEVELS = 4
+# Two more conversions at the word found narrow its residual to a third of the
+# bracket that the search leaves, a few uV against the 1.5 mV limit
+RESIDUAL_LEVELS = 2
 MAX_SPREAD = 0.25e-3
 # A test is batched unasked when its level lies this many widths from the expected
 # threshold. A search that needs more than MAX_RUNS runs, about twice what one run

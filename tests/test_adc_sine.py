@@ -16,8 +16,8 @@ def test_record_inputs_are_the_coherent_sine():
 def test_each_part_samples_its_share_of_the_record(part):
     text = adc_sine.part_deck("header.spice", "cells.spice", part)
     phase = float(text.split(".param phase = ")[1].split()[0])
-    first_kept = adc_sine.FIRST_SAMPLE_S + adc_sine.PERIOD_S * adc_sine.WARM_UP
-    volts = adc_sine.AMPLITUDE_V * np.sin(2 * np.pi * adc_sine.FREQUENCY_HZ * first_kept + np.radians(phase))
+    first = adc_sine.FIRST_SAMPLE_S
+    volts = adc_sine.AMPLITUDE_V * np.sin(2 * np.pi * adc_sine.FREQUENCY_HZ * first + np.radians(phase))
     assert volts == pytest.approx(adc_sine.sampled_inputs()[adc_sine.PER_PART * part], abs=1e-9)
     assert "$ROOT" not in text
     assert "sar10_cosim.so" in text

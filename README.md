@@ -84,7 +84,7 @@ Figures from `make check` on a clean clone of commit 7dc5bd7 (2026-12-21), with 
 | model_agreement, model_sndr, yield_agreement | | | | | model not built |
 | logic_failures, logic_reset, logic slack and routing | | | | | logic bench and flow not built |
 
-(1) The transient carries no device noise, so the SNDR holds quantization, distortion and decision errors but no thermal or comparator noise. Added to the 0.68 mV rms of quantization, the comparator's noise estimate of 0.43 to 0.77 mV rms would take about 1.5 to 3.6 dB off it (58.6 dB from 62.2 dB at the worst), which still meets the row. The model is to carry that noise. Each of the four parts of the record drops its first four conversions after reset (datasheet, Rules of use).
+(1) The transient carries no device noise, so the SNDR holds quantization, distortion and decision errors but no thermal or comparator noise. Added to the 0.68 mV rms of quantization, the comparator's noise estimate of 0.43 to 0.77 mV rms would take about 1.5 to 3.6 dB off it (58.6 dB from 62.2 dB at the worst), which still meets the row. The model is to carry that noise. Each of the four parts of the record keeps all of its 16 conversions, from the first after reset on (datasheet, Rules of use).
 
 (2) Analog supply and references only. The logic and the d_cosim bridges draw nothing from VDD in these runs, so the logic's power is not included.
 
