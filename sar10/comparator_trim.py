@@ -304,6 +304,40 @@ class Comparator:
                     f"to {limits[word][1] * 1e3:+.2f} mV")
         return {word: (low + high) / 2 for word, (low, high) in narrowed.items()}
 
+    def guided_thresholds(self, expected, resolution, span):
+        """Thresholds of words within +/-span, to the resolution, from expected positions.
+
+        expected maps each word to the centre and width of its threshold's expected
+        position: a normal curve, with a share spread ten times wider. Each round asks
+        every open word once, in one transient, at the level on a grid of the
+        resolution that halves that expectation within the word's bracket, after the
+        decisions already simulated at the word. A good expectation takes a few
+        decisions where plain bisection of the span takes more, and one far off costs
+        more decisions, never a wrong value.
+        """
+        brackets = {word: self.bracket(word, -span, span) for word in expected}
+        while True:
+            tests = []
+            for word, (low, high) in brackets.items():
+                if high - low > resolution:
+                    count = max(2, math.ceil((high - low) / resolution))
+                    grid = [float(level) for level in np.linspace(low, high, count + 1)[1:-1]]
+                    tests.append((word, NoisyReader.split(grid, low, high, *expected[word])))
+            if not tests:
+                break
+            self.decide(tests)
+            brackets = {word: self.bracket(word, low, high) for word, (low, high) in brackets.items()}
+        for word, (low, high) in brackets.items():
+            if (low == -span and self.decisions.get((word, low)) != 0) or \
+                    (high == span and self.decisions.get((word, high)) != 1):
+                raise SimulationError(f"threshold at word {word} is outside {-span * 1e3:+.2f} "
+                                      f"to {span * 1e3:+.2f} mV")
+        return {word: (low + high) / 2 for word, (low, high) in brackets.items()}
+
+    def guided_threshold(self, word, centre, width, resolution, span):
+        """One word's threshold from its expected position (see guided_thresholds)."""
+        return self.guided_thresholds({word: (centre, width)}, resolution, span)[word]
+
     def noise_sigma(self, difference):
         """Input-referred noise of a decision at the given input (an estimate).
 
@@ -532,7 +566,10 @@ def trim_comparator(header, netlist, folder, seed, vdd, vcm, name="comparator_tr
         comparator.apply_mismatch()
 
         # Untrimmed threshold within 4 sigma of the largest allowed spread, else
-        # within the whole span, keeping the decisions already simulated
+        # within the whole span, keeping the decisions already simulated. Taken
+        # first, it also guides the search's decisions: taken after the search with
+        # an expectation from the words bracketed there, it took 124 decisions in
+        # place of 113 over four samples at tt, with the same words and residuals.
         try:
             untrimmed = comparator.thresholds({0: [-UNTRIMMED_SPAN, UNTRIMMED_SPAN]},
                                               UNTRIMMED_RESOLUTION, LEVELS)[0]

@@ -16,10 +16,24 @@ RESOLUTION = 100e-6
 NEAR_ZERO = (-2, -1, 0, 1, 2)
 ANCHOR_SPAN = 4e-3
 END_SPAN = 160e-3
+STEP_LIMIT = 1.2e-3
+
+# Expected positions that guide the decisions; a wrong one costs decisions, not
+# values. The step at word 0 is 0.38 to 0.88 mV over the corners, and the range
+# about 95 of those steps (make trim-scan: 92.7 to 98.6). A word whose magnitude
+# is a power of two lies within 0.5 mV of the fit through the anchors at tt and
+# ss_cold and within 2.3 mV at ff_hot, and a word one below such a word, or 126,
+# within 0.2 mV of the line through its measured neighbours (the same scan).
+STEP_GUESS = 0.6e-3
+ANCHOR_WIDTH = 0.3e-3
+RANGE_STEPS = 95
+END_WIDTH = 8e-3
 PREDICTION_WIDTH = 0.8e-3
+NEIGHBOUR_WIDTH = 0.25e-3
+
+# make trim-scan brackets each new word around the line through its neighbours
 SCAN_WIDTH = 0.1e-3
 WIDENINGS = 6
-STEP_LIMIT = 1.2e-3
 
 # Hold resistances of the two arrays in the kick run, and the window after the
 # clock edge in which the kick decides a decision
@@ -172,24 +186,40 @@ def interpolate(known, word):
     return known[below] + share * (known[above] - known[below])
 
 
-def measure(comparator, words, known=None, resolution=RESOLUTION):
-    """Thresholds of the words, the anchors first and the rest in brackets around a fit.
+def power_of_two(word):
+    magnitude = abs(word)
+    return magnitude > 0 and magnitude & (magnitude - 1) == 0
 
-    With thresholds already known, the rest are bracketed around the straight line
-    between their measured neighbours, which is much closer than the fit.
+
+def measure(comparator, words, known=None, resolution=RESOLUTION):
+    """Thresholds of the words.
+
+    The anchors come first (0 and +/-1, then the ends from the step at zero), then
+    the words whose magnitude is a power of two from the fit through the anchors,
+    then the rest from the line through their measured neighbours, each decision
+    guided by that expectation. With thresholds already known (make trim-scan),
+    the words are bracketed around the line through their measured neighbours.
     """
-    if known:
-        anchors = dict(known)
-        width = SCAN_WIDTH
-    else:
-        anchors = comparator.thresholds({word: [-ANCHOR_SPAN, ANCHOR_SPAN] for word in (-1, 0, 1)},
-                                        resolution, levels=1)
-        anchors.update(comparator.thresholds({trim.WORD_HIGH: [0.0, END_SPAN],
-                                              trim.WORD_LOW: [-END_SPAN, 0.0]}, resolution, levels=1))
-        width = PREDICTION_WIDTH
-    guess = interpolate if known else predict
+    if not known:
+        found = comparator.guided_thresholds(
+            {0: (0.0, ANCHOR_WIDTH), 1: (STEP_GUESS, ANCHOR_WIDTH), -1: (-STEP_GUESS, ANCHOR_WIDTH)},
+            resolution, ANCHOR_SPAN)
+        span = RANGE_STEPS * (found[1] - found[-1]) / 2
+        found.update(comparator.guided_thresholds(
+            {trim.WORD_HIGH: (found[0] + span, END_WIDTH), trim.WORD_LOW: (found[0] - span, END_WIDTH)},
+            resolution, END_SPAN))
+        fitted = [word for word in words if word not in found and power_of_two(word)]
+        found.update(comparator.guided_thresholds(
+            {word: (predict(found, word), PREDICTION_WIDTH) for word in fitted}, resolution, END_SPAN))
+        rest = [word for word in words if word not in found]
+        found.update(comparator.guided_thresholds(
+            {word: (interpolate(found, word), NEIGHBOUR_WIDTH) for word in rest}, resolution, END_SPAN))
+        return found
+
+    anchors = dict(known)
     rest = [word for word in words if word not in anchors]
-    brackets = {word: [guess(anchors, word) - width, guess(anchors, word) + width] for word in rest}
+    brackets = {word: [interpolate(anchors, word) - SCAN_WIDTH, interpolate(anchors, word) + SCAN_WIDTH]
+                for word in rest}
     found = dict(anchors)
     for _ in range(WIDENINGS):
         if not brackets:

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -202,3 +203,57 @@ def test_kick_without_a_clock_edge_fails():
     flat = np.full_like(time, 0.6)
     with pytest.raises(SimulationError, match="clock edges"):
         comparator_trim_dac.kick_figures(time, np.zeros_like(time), flat, flat, 1.8)
+
+
+# plain bisection of +/-64 mV to 0.5 mV takes 8 decisions
+@pytest.mark.parametrize("centre, most", [(-5.2e-3, 4), (+20e-3, 14)])
+def test_guided_threshold_is_exact_whether_the_expectation_is_good_or_far_off(centre, most):
+    comparator = FakeComparator(line(-5.37e-3, 0.6e-3))
+    found = comparator.guided_threshold(0, centre, 1e-3, 0.5e-3, 64e-3)
+    assert abs(found + 5.37e-3) <= 0.25e-3
+    assert len(comparator.decisions) <= most
+
+
+def test_guided_threshold_outside_the_span_fails():
+    comparator = FakeComparator(line(70e-3, 0.6e-3))
+    with pytest.raises(SimulationError, match="outside"):
+        comparator.guided_threshold(0, 60e-3, 1e-3, 0.5e-3, 64e-3)
+
+
+def test_guided_threshold_starts_from_the_decisions_at_the_word():
+    comparator = FakeComparator(line(2.1e-3, 0.6e-3))
+    comparator.decide([(0, 1.9e-3), (0, 2.3e-3)])
+    assert comparator.guided_threshold(0, 0.0, 8e-3, 0.5e-3, 64e-3) == pytest.approx(2.1e-3)
+    assert len(comparator.decisions) == 2
+
+
+def test_carry_words_are_measured_on_a_curve_with_an_error_at_every_carry():
+    # 0.625 mV at word 0 and 61 mV at word 127, the tt figures, with 0.2 mV more a set bit
+    ratio = 61e-3 / (127 * 0.625e-3)
+    b = (1 - ratio) / (ratio * 127 - 1)
+
+    def curve(word):
+        magnitude = abs(word)
+        carries = bin(magnitude).count("1") * 0.2e-3
+        return math.copysign(0.625e-3 * (1 + b) * magnitude / (1 + b * magnitude) + carries, word)
+
+    comparator = FakeComparator(curve)
+    found = comparator_trim_dac.measure(comparator, comparator_trim_dac.carry_words())
+    assert max(abs(found[word] - curve(word)) for word in found) <= comparator_trim_dac.RESOLUTION
+
+
+def scan_table(corner):
+    path = Path(__file__).parent / "cases" / f"trim_scan_{corner}.csv"
+    rows = path.read_text().split("\n")[1:]
+    return {int(word): float(value) * 1e-3 for word, value in (row.split(",") for row in rows if row)}
+
+
+# The bracket-and-widen search that the guided one replaced took 172, 175 and 199
+# decisions on these curves
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_carry_words_on_the_scanned_curves_take_under_150_decisions(corner):
+    table = scan_table(corner)
+    comparator = FakeComparator(table.__getitem__)
+    found = comparator_trim_dac.measure(comparator, comparator_trim_dac.carry_words())
+    assert max(abs(found[word] - table[word]) for word in found) <= comparator_trim_dac.RESOLUTION / 2
+    assert len(comparator.decisions) < 150
