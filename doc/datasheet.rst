@@ -125,7 +125,7 @@ temperature and supply is in ``doc/crossings.rst``.
 Results
 -------
 
-Figures from ``make check`` on a clean clone of commit 7dc5bd7, at tt (1.8 V,
+Figures from ``make check`` on a clean clone of commit d3c4686, at tt (1.8 V,
 27 C) unless a corner is named (ss_cold is ss, 1.7 V, -40 C, ff_hot is ff,
 1.9 V, 85 C). Converter figures come from the whole converter with the logic
 in the loop, the array extracted and the other blocks as schematics. Block
@@ -142,13 +142,13 @@ figures are from the schematics. The transients carry no device noise.
      - 10 bits, 500 kS/s
      -
    * - SNDR, -0.5 dBFS sine at 242.2 kHz, 64 conversions, noise-free
-     - 62.21 dB (10.0 ENOB)
+     - 62.17 dB (10.0 ENOB)
      - ``adc_sine``, tt
    * - Ideal 10-bit quantizer on the same inputs, at the converter's gain
      - 62.30 dB
      - ``adc_sine``, tt
    * - SFDR, same record
-     - 69.6 dB
+     - 70.4 dB
      - ``adc_sine``, tt
    * - Analog supply plus reference power, logic excluded
      - 9.28 uW (VDD 7.12, VREFP 2.17)
@@ -172,7 +172,7 @@ figures are from the schematics. The transients carry no device noise.
      - 0.25 / 0.43 / 0.16 mV differential
      - ``adc_decisions``, tt / ss_cold / ff_hot
    * - Trim search through DOUT, nominal comparator
-     - word 0, 0.032 mV left, 24 conversions in 5 runs
+     - word 0, 0.023 mV left, 22 conversions in 5 runs
      - ``adc_dc``, tt
    * - Comparator offset after trim, 20 samples a corner
      - worst sample 0.44 / 0.33 / 0.64 mV
@@ -181,10 +181,10 @@ figures are from the schematics. The transients carry no device noise.
      - 4.07 / 4.18 / 4.28 mV
      - ``comparator_trim``, tt / ss_cold / ff_hot
    * - Largest trim step (words near zero, every carry, the ends)
-     - 0.63 / 0.40 / 0.88 mV
+     - 0.68 / 0.41 / 0.88 mV, each threshold within 50 uV
      - ``comparator_trim_dac``, tt / ss_cold / ff_hot
    * - Smaller one-sided trim range
-     - 60.8 / 37.0 / 81.1 mV
+     - 60.7 / 37.0 / 81.2 mV
      - ``comparator_trim_dac``, tt / ss_cold / ff_hot
    * - Comparator input-referred noise, ``.noise`` estimate at equal inputs
      - 0.48 / 0.77 / 0.43 mV rms
@@ -243,9 +243,10 @@ comparator (schematic) at each corner, each threshold within 50 uV, on commit
      - 81.10 mV
 
 No step is above 1.2 mV and none falls. At tt and ss_cold the largest step lies
-between words that the CI bench does not measure; it exceeds the bench's figure
-(``comparator_trim_dac`` in the clean-clone run of 7dc5bd7) by 0.016 mV at tt and
-by under 0.001 mV at ss_cold.
+between words that the CI bench does not measure. The CI bench takes each
+threshold within 50 uV, so its steps are within 0.1 mV: its 0.68, 0.41 and 0.88
+mV in the clean-clone run of d3c4686 lie within that of the scan's 0.641, 0.397
+and 0.875 mV.
 
 Layout
 ------

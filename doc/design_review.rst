@@ -194,7 +194,10 @@ stands in ``signoff/pending`` until it has one.
        time"), took 27 minutes and 183 CPU-minutes with eight sign-off jobs.
        With five jobs, the run of 2b58cab took 23 minutes and 146 CPU-minutes,
        within the budget, but the run of ca360f0 (the same benches) 30 minutes
-       and 185 CPU-minutes. The item stands in ``signoff/pending``.
+       and 185 CPU-minutes. With the sine's 64 conversions kept from 64
+       simulated (80 before) and the guided trim DAC bench, the runs of 684c0d8
+       and d3c4686 took 29 minutes each and 162 and 177 CPU-minutes. The item
+       stands in ``signoff/pending``.
    * - R18
      - The first command ran 24 minutes and printed nothing until the end, and
        the README had no prerequisites, wrong commit names and no licence.

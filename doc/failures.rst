@@ -382,3 +382,22 @@ figures: the machine runs the same work a quarter slower in some runs, so the
 budget is met in one run of two, and even then only 24 of the 40 CPU-minutes
 that the plan keeps for the model and the logic's bench and flow are left. The
 item stands in ``signoff/pending``.
+
+Two more changes cut the work itself. The sine record keeps every conversion
+of its four parts (64 simulated in place of 80; see "Converter bench: codes
+after reset"), and the trim DAC bench asks each decision where it halves the
+expected position of the threshold: 132, 127 and 137 decisions in place of 172,
+175 and 199, with each threshold still within 50 uV (on the scan tables of
+``make trim-scan`` the old search takes exactly the decisions it took in CI).
+Taking the trim bench's untrimmed threshold after the search, guided by the
+words that the search bracketed, was tried and left out: over four samples at
+tt it took 124 decisions in place of 113, because the search then lacks the
+threshold at word 0 that guides its own decisions. The clean-clone runs of
+684c0d8 and d3c4686 took 1,717 and 1,754 s and 162 and 177 CPU-minutes. The
+benches that changed took less than before, and those that did not ran slower
+in the second run than in the first (``comparator_trim`` 2,383 s against 2,209
+s), so the budget of 170 CPU-minutes is met in one run of the two, and neither
+leaves the 40 CPU-minutes that the plan keeps for the model, the logic's bench
+and its flow. A converter transient holds 883 MOSFETs and spends about 70% of
+its time evaluating them: about 38 s of one core a conversion at tt, where the
+plan's budget line for the sine (15 minutes for 64 conversions) allows 14 s.

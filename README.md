@@ -54,23 +54,23 @@ The sign-off is `signoff`, a tool that the project needs on the machine (it is n
 
 ## Results
 
-Figures from `make check` on a clean clone of commit 7dc5bd7 (2026-12-21), with nothing beside it and an empty HOME (run 3 below). The 64 sine codes are the same as in the clean-clone run of be48a1e. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The converter figures come from the whole converter on transistors with the logic in the loop, the DAC array extracted from its layout and the switch, drivers and comparator as schematics. The block figures are from the schematics, and the array's own figures from its extraction. No figure comes from the model, which is not built yet.
+Figures from `make check` on a clean clone of commit d3c4686 (2026-12-21), with nothing beside it and an empty HOME (run 8 below). Against run 6 (ca360f0), the sine record moved by one LSB at five of its 64 codes, when its clock was corrected and its parts kept every conversion (design failure notes, "Converter bench: codes after reset"), and the trim DAC's figures moved within their 0.1 mV resolution when that bench's search changed; every other figure is the same, value for value. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The converter figures come from the whole converter on transistors with the logic in the loop, the DAC array extracted from its layout and the switch, drivers and comparator as schematics. The block figures are from the schematics, and the array's own figures from its extraction. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| conversion_sndr, 64 conversions, -0.5 dBFS near-Nyquist sine (1) | ≥ 56 dB | 62.21 dB | | | met |
+| conversion_sndr, 64 conversions, -0.5 dBFS near-Nyquist sine (1) | ≥ 56 dB | 62.17 dB | | | met |
 | ideal 10-bit quantizer on the same inputs, at the converter's gain | reported | 62.30 dB | | | |
 | analog_power, VDD + VREFP + VCM (2) | ≤ 200 uW | 9.28 uW | | | met |
 | dc_linearity, eight DC inputs, endpoint fit | ≤ 2 LSB | 0.43 | 1.29 | 0.00 | met |
 | gain_error (coded range ±full_scale_v/2) | reported | 3.72% (±1.157 V) | 3.21% (±1.163 V) | 4.34% (±1.150 V) | |
 | offset_error | reported | 0 LSB | 0.5 LSB | 0 LSB | |
 | decision_residue, largest residue of a wrong decision (project row) | ≤ 0.1 LSB | 0 | 0 | 0 | met, 50 decisions a corner |
-| converter_trim_residual, tester's search through DOUT (project row) | ≤ 1.5 mV | 0.032 mV | | | met, nominal comparator, 24 conversions in 5 runs |
+| converter_trim_residual, tester's search through DOUT (project row) | ≤ 1.5 mV | 0.023 mV | | | met, nominal comparator, 22 conversions in 5 runs |
 | trimmed_offset, worst of 20 samples | ≤ 1.5 mV | 0.44 mV | 0.33 mV | 0.64 mV | met |
 | untrimmed_sigma, 20 samples (project row) | ≤ 8 mV | 4.07 mV | 4.18 mV | 4.28 mV | met |
-| trim_step, largest adjacent step near zero, at every carry and the ends (project row) | ≤ 1.2 mV | 0.63 mV | 0.40 mV | 0.88 mV | met |
+| trim_step, largest adjacent step near zero, at every carry and the ends (project row) | ≤ 1.2 mV | 0.68 mV | 0.41 mV | 0.88 mV | met, each threshold within 50 uV |
 | every one of the 254 steps, `make trim-scan` on 7dc5bd7 (outside CI) | ≤ 1.2 mV | 0.64 mV | 0.40 mV | 0.88 mV | met |
-| trim_range, smaller one-sided range (project row) | ≥ 32 mV | 60.8 mV | 37.0 mV | 81.1 mV | met |
+| trim_range, smaller one-sided range (project row) | ≥ 32 mV | 60.7 mV | 37.0 mV | 81.2 mV | met |
 | comparator noise, `.noise` estimate at equal inputs (stretch) | ≤ 0.35 mV | 0.48 mV | 0.77 mV | 0.43 mV | not met, printed |
 | decision_time, 0.5 mV overdrive | ≤ 20 ns | 3.97 ns | 5.91 ns | 2.97 ns | met |
 | switch_sfdr, full-scale sine, switch loaded by the array | ≥ 68 dB | 102.8 dB | 98.8 dB | 108.3 dB | met |
@@ -104,26 +104,30 @@ Clean-clone runs of `.ci/run` with an empty HOME on this 8-core machine. Jobs is
 | 4 | 2b58cab | `shared/` | 5 | 1,395 s | 1,373 s | 146 min (145 user, 1 system) |
 | 5 | f2173c5 | nothing | 4 | 1,739 s | 1,717 s | 152 min (150 user, 1 system) |
 | 6 | ca360f0 | nothing | 5 | 1,791 s | 1,767 s | 185 min (183 user, 1 system) |
+| 7 | 684c0d8 | nothing | 5 | 1,717 s | 1,692 s | 162 min (161 user, 2 system) |
+| 8 | d3c4686 | nothing | 5 | 1,754 s | 1,717 s | 177 min (176 user, 2 system) |
 
-(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A `make crossings` run on two cores shared the machine for the whole of run 1 and the first half of run 2, and the last minutes of `make trim-scan` on two cores the first five minutes of run 3. Runs 3 to 6 gave the same figures, value for value. Nothing else ran on the machine during runs 4 to 6.
+(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A `make crossings` run on two cores shared the machine for the whole of run 1 and the first half of run 2, and the last minutes of `make trim-scan` on two cores the first five minutes of run 3. Runs 3 to 6 gave the same figures, value for value. Nothing else ran on the machine during runs 4 to 8.
 
-Runs 4 and 6 are the same configuration, five jobs on commits whose benches are identical, yet run 6 took 28% longer and 27% more CPU time: the same work runs at different speeds on this machine from one run to the next. Run 4 is within the budget of 30 minutes on 8 cores and 170 CPU-minutes, and leaves 24 CPU-minutes for the model, the logic's bench and its flow, which the plan expects to take about 40; run 6 is within the 30 minutes but over the 170 CPU-minutes. The item stands in `signoff/pending`. On 2 cores, 146 to 185 CPU-minutes would take about 75 to 95 minutes, within CI's 120. With eight jobs the sine bench's four processes and the search's second process oversubscribe the cores and every process runs slower (run 3); four jobs gave no gain (run 5).
+Runs 4 and 6 are the same configuration, five jobs on commits whose benches are identical, yet run 6 took 28% longer and 27% more CPU time: the same work runs at different speeds on this machine from one run to the next. Run 7 clocks the converter benches with every edge listed and keeps all 64 sine conversions (80 were simulated before; design failure notes, "Converter bench: codes after reset"), and its search takes two conversions less. Run 8 adds the guided trim DAC bench (132, 127 and 137 decisions in place of 172, 175 and 199). Each took less than the run before it for the benches it changed (the sine 760 s in run 7 against 819 and 1,013 s in runs 4 and 6, the trim DAC 1,326 s in run 8 against 1,566 s in run 7), but every bench that did not change ran slower in run 8 than in run 7 (`comparator_trim` 2,383 s against 2,209 s): runs 7 and 8 took 162 and 177 CPU-minutes, against 30 minutes and 170 CPU-minutes. The item stands in `signoff/pending`. On 2 cores, where fewer processes share the machine, 146 to 185 CPU-minutes would take about 75 to 95 minutes, within CI's 120. With eight jobs the sine bench's four processes and the search's second process oversubscribe the cores and every process runs slower (run 3); four jobs gave no gain (run 5).
 
-Bench times of run 4, from the run folders (`make signoff` prints them), and each bench's share of its CPU time (the budget line a bench takes; in run 6 every bench took about a quarter longer):
+What a run costs: a converter transient holds 883 MOSFETs (the comparator 377 of them, 254 in its trim bank; each driver bank 236; each switch 17) and spends about 70% of its time evaluating them. One conversion takes about 38 s of one core at tt (772 s for the old 20-conversion sine part with three to five other ngspice processes on the machine). A converter process uses about 720 MB, and processes slow each other: the first 4 us of a sine part took 53.7 s alone, 57 to 59 s each with four at once and 65 to 68 s each with eight. A comparator decision at the trim bench's tolerance takes about 1 s.
+
+Bench times of run 8, from the run folders (`make signoff` prints them), and each bench's share of its CPU time (the budget line a bench takes; run 7 in brackets):
 
 | Bench | Runs | Longest run | All runs | Processes | CPU budget |
 |---|---|---|---|---|---|
-| adc_sine | 1 | 819 s | 819 s | four side by side | 52 min |
-| adc_dc (at tt with the search through DOUT beside the DC run) | 3 | 970 s | 1,824 s | two at tt (the DC run 425 s) | 36 min |
-| comparator_trim | 60 | 37 s | 1,659 s | one | 27 min |
-| comparator_trim_dac | 3 | 407 s | 1,133 s | one | 18 min |
-| adc_decisions | 3 | 177 s | 515 s | one | 8 min |
-| comparator_delay | 3 | 51 s | 139 s | one | 2.2 min |
-| switch_startup | 3 | 49 s | 136 s | one | 2.2 min |
-| switch_sfdr | 3 | 21 s | 56 s | one | 0.9 min |
+| adc_sine | 1 | 862 s (760 s) | 862 s | four side by side | 55 min (48) |
+| adc_dc (at tt with the search through DOUT beside the DC run) | 3 | 1,170 s (1,073 s) | 2,286 s | two at tt (the DC run 565 s) | 45 min (37) |
+| comparator_trim | 60 | 54 s (63 s) | 2,383 s | one | 38 min (35) |
+| comparator_trim_dac | 3 | 453 s (543 s) | 1,326 s | one | 21 min (25) |
+| adc_decisions | 3 | 261 s (227 s) | 709 s | one | 11 min (10) |
+| comparator_delay | 3 | 68 s | 193 s | one | 3.1 min |
+| switch_startup | 3 | 66 s | 190 s | one | 3.0 min |
+| switch_sfdr | 3 | 26 s | 73 s | one | 1.2 min |
 | sar10_cdac configuration, DRC, LVS, extraction and its fault | | | about 30 s | | 0.5 min |
 
-Each share is the run's 146 CPU-minutes in proportion to the time of the bench's processes.
+Each share is the run's CPU time in proportion to the time of the bench's processes.
 
 ## Layout of the repository
 
