@@ -54,7 +54,7 @@ The sign-off is `signoff`, a tool that the project needs on the machine (it is n
 
 ## Results
 
-Figures from `make check` on a clean clone of commit d3c4686 (2026-12-21), with nothing beside it and an empty HOME (run 8 below). Against run 6 (ca360f0), the sine record moved by one LSB at five of its 64 codes, when its clock was corrected and its parts kept every conversion (design failure notes, "Converter bench: codes after reset"), and the trim DAC's figures moved within their 0.1 mV resolution when that bench's search changed; every other figure is the same, value for value. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The converter figures come from the whole converter on transistors with the logic in the loop, the DAC array extracted from its layout and the switch, drivers and comparator as schematics. The block figures are from the schematics, and the array's own figures from its extraction. No figure comes from the model, which is not built yet.
+Figures from `make check` on a clean clone of commit d3c4686 (2026-12-21), with nothing beside it and an empty HOME (run 8 below). Against run 6 (ca360f0): the sine record moved by one LSB at five of its 64 codes when its clock was corrected and its parts kept every conversion (design failure notes, "Converter bench: codes after reset"), which moved its SNDR from 62.21 to 62.17 dB and its power by 0.002 uW; the trim DAC's figures moved within their 0.1 mV resolution when that bench's search changed; and the search through DOUT left 0.023 mV in place of 0.032 mV, with two residual conversions in place of four. Every other figure is the same, value for value. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The converter figures come from the whole converter on transistors with the logic in the loop, the DAC array extracted from its layout and the switch, drivers and comparator as schematics. The block figures are from the schematics, and the array's own figures from its extraction. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
