@@ -241,11 +241,14 @@ instants in the first 42 us, the other 34 delay one bit cycle each.
 
 The converter benches now take their clock from ``benches/sar10_clock.spice``,
 a PWL source with every edge written out (made by ``python3 -m sar10.clock``),
-which loses none in 100 us. With it, the record with four conversions dropped
-from each part moved by one LSB at two of its 64 codes (62.32 dB against 62.21
-dB), the bit cycles that had started late now starting on time. With no
-conversion dropped, three more codes moved by one LSB against that record, two of
-them first conversions after reset (62.17 dB). On a straight line fitted to the
+which loses none in 100 us. With it (``signoff sim signoff/sar10.toml adc_sine
+--corner tt`` on two trial copies of the benches, extracted array), the record
+with four conversions dropped from each part moved by one LSB at two of its 64
+codes against the clean-clone record of ca360f0 (62.32 dB against 62.21 dB);
+the 34 bit cycles that had started late now start on time, which was not traced
+code by code. With no conversion dropped, three more codes moved by one LSB
+against that record, two of them first conversions after reset (62.17 dB, the
+same codes as the clean-clone runs of 684c0d8 and later). On a straight line fitted to the
 record those two lie 0.04 and 0.02 LSB from a code transition, and the third
 0.27 LSB; each part now runs its conversions 8 us earlier than before, and the
 solver's time points shift with them, as codes near a transition also moved

@@ -21,7 +21,7 @@ STEP_LIMIT = 1.2e-3
 # Expected positions that guide the decisions; a wrong one costs decisions, not
 # values. The step at word 0 is 0.38 to 0.88 mV over the corners, and the range
 # about 95 of those steps (make trim-scan: 92.7 to 98.6). A word whose magnitude
-# is a power of two lies within 0.5 mV of the fit through the anchors at tt and
+# is a power of two lies within 0.6 mV of the fit through the anchors at tt and
 # ss_cold and within 2.3 mV at ff_hot, and a word one below such a word, or 126,
 # within 0.2 mV of the line through its measured neighbours (the same scan).
 STEP_GUESS = 0.6e-3
