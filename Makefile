@@ -40,8 +40,8 @@ test: cosim
 # tt, so a few jobs already fill eight cores, and every process runs slower on a
 # crowded machine. Clean-clone CI runs took 183 CPU-minutes in 27 minutes with
 # eight jobs (7dc5bd7), 128 to 185 in 22 to 30 minutes with five (2b58cab,
-# ca360f0, 684c0d8, d3c4686, e851459, ee672a7) and 152 in 29 minutes with four
-# (f2173c5).
+# ca360f0, 684c0d8, d3c4686, e851459, ee672a7, 5a53b60) and 152 in 29 minutes
+# with four (f2173c5).
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 signoff: cosim layout
 	@start=$$(date +%s); status=0; \

@@ -197,8 +197,9 @@ stands in ``signoff/pending`` until it has one.
        and 185 CPU-minutes. With the sine's 64 conversions kept from 64
        simulated (80 before) and the guided trim DAC bench, the runs of 684c0d8
        and d3c4686 took 29 minutes each and 162 and 177 CPU-minutes, and the
-       runs of e851459 and ee672a7 (the benches of d3c4686) 23 and 22 minutes
-       and 141 and 128 CPU-minutes. The item stands in ``signoff/pending``.
+       runs of e851459, ee672a7 and 5a53b60 (the benches of d3c4686) 23, 22
+       and 26 minutes and 141, 128 and 156 CPU-minutes. The item stands in
+       ``signoff/pending``.
    * - R18
      - The first command ran 24 minutes and printed nothing until the end, and
        the README had no prerequisites, wrong commit names and no licence.

@@ -399,9 +399,10 @@ threshold at word 0 that guides its own decisions. The clean-clone runs of
 684c0d8 and d3c4686 took 1,717 and 1,754 s and 162 and 177 CPU-minutes. The
 benches that changed took less than before, and those that did not ran slower
 in the second run than in the first (``comparator_trim`` 2,383 s against 2,209
-s), so the budget of 170 CPU-minutes is met in one run of the two. Two more
-runs with the benches of d3c4686 (e851459 and ee672a7) took 1,379 and 1,302 s
-and 141 and 128 CPU-minutes, every bench faster. Only the last leaves the 40
-CPU-minutes that the plan keeps for the model, the logic's bench and its flow. A converter transient holds 883 MOSFETs and spends about 70% of
+s), so the budget of 170 CPU-minutes is met in one run of the two. Three more
+runs with the benches of d3c4686 (e851459, ee672a7 and 5a53b60) took 1,379,
+1,302 and 1,579 s and 141, 128 and 156 CPU-minutes. Only the run of ee672a7
+leaves the 40 CPU-minutes that the plan keeps for the model, the logic's bench
+and its flow. A converter transient holds 883 MOSFETs and spends about 70% of
 its time evaluating them: about 38 s of one core a conversion at tt, where the
 plan's budget line for the sine (15 minutes for 64 conversions) allows 14 s.

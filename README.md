@@ -108,10 +108,11 @@ Clean-clone runs of `.ci/run` with an empty HOME on this 8-core machine. Jobs is
 | 8 | d3c4686 | nothing | 5 | 1,754 s | 1,717 s | 177 min (176 user, 2 system) |
 | 9 | e851459 | `shared/` | 5 | 1,379 s | 1,354 s | 141 min (140 user, 1 system) |
 | 10 | ee672a7 | nothing | 5 | 1,302 s | 1,277 s | 128 min (127 user, 1 system) |
+| 11 | 5a53b60 | nothing | 5 | 1,579 s | 1,551 s | 156 min (155 user, 1 system) |
 
-(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A `make crossings` run on two cores shared the machine for the whole of run 1 and the first half of run 2, and the last minutes of `make trim-scan` on two cores the first five minutes of run 3. Runs 3 to 6 gave the same figures, value for value. Nothing else ran on the machine during runs 4 to 10. Runs 8 to 10 gave the same figures, value for value.
+(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A `make crossings` run on two cores shared the machine for the whole of run 1 and the first half of run 2, and the last minutes of `make trim-scan` on two cores the first five minutes of run 3. Runs 3 to 6 gave the same figures, value for value. Nothing else ran on the machine during runs 4 to 11. Runs 8 to 11 gave the same figures, value for value.
 
-Runs 4 and 6 are the same configuration, five jobs on commits whose benches are identical, yet run 6 took 28% longer and 27% more CPU time: the same work runs at different speeds on this machine from one run to the next. Run 7 clocks the converter benches with every edge listed and keeps all 64 sine conversions (80 were simulated before; design failure notes, "Converter bench: codes after reset"), and its search takes two conversions less. Run 8 adds the guided trim DAC bench (132, 127 and 137 decisions in place of 172, 175 and 199). Each took less than the run before it for the benches it changed (the sine 760 s in run 7 against 819 and 1,013 s in runs 4 and 6, the trim DAC 1,326 s in run 8 against 1,566 s in run 7), but every bench that did not change ran slower in run 8 than in run 7 (`comparator_trim` 2,383 s against 2,209 s): runs 7 and 8 took 162 and 177 CPU-minutes, against 30 minutes and 170 CPU-minutes. Run 9 ran the benches of run 8 with `shared/` beside the clone (only docs changed) in 1,379 s and 141 CPU-minutes, every bench faster than in run 8 (`comparator_delay` 99 s against 193 s, `adc_sine` 756 s against 862 s). Run 10 ran them again, with only docs changed, in 1,302 s and 128 CPU-minutes. The budget is met in runs 4, 7, 9 and 10 and missed in runs 6 and 8, and only run 10 leaves the 40 CPU-minutes that the plan keeps for the model, the logic's bench and its flow (42). The item stands in `signoff/pending`. On 2 cores, where fewer processes share the machine, 128 to 185 CPU-minutes would take about 65 to 95 minutes, within CI's 120. With eight jobs the sine bench's four processes and the search's second process oversubscribe the cores and every process runs slower (run 3); four jobs gave no gain (run 5).
+Runs 4 and 6 are the same configuration, five jobs on commits whose benches are identical, yet run 6 took 28% longer and 27% more CPU time: the same work runs at different speeds on this machine from one run to the next. Run 7 clocks the converter benches with every edge listed and keeps all 64 sine conversions (80 were simulated before; design failure notes, "Converter bench: codes after reset"), and its search takes two conversions less. Run 8 adds the guided trim DAC bench (132, 127 and 137 decisions in place of 172, 175 and 199). Each took less than the run before it for the benches it changed (the sine 760 s in run 7 against 819 and 1,013 s in runs 4 and 6, the trim DAC 1,326 s in run 8 against 1,566 s in run 7), but every bench that did not change ran slower in run 8 than in run 7 (`comparator_trim` 2,383 s against 2,209 s): runs 7 and 8 took 162 and 177 CPU-minutes, against 30 minutes and 170 CPU-minutes. Run 9 ran the benches of run 8 with `shared/` beside the clone (only docs changed) in 1,379 s and 141 CPU-minutes, every bench faster than in run 8 (`comparator_delay` 99 s against 193 s, `adc_sine` 756 s against 862 s). Runs 10 and 11 ran them again, with only docs, comments and a test's path changed, in 1,302 and 1,579 s and 128 and 156 CPU-minutes. The budget is met in runs 4, 7, 9, 10 and 11 and missed in runs 6 and 8, and only run 10 leaves the 40 CPU-minutes that the plan keeps for the model, the logic's bench and its flow (42). The item stands in `signoff/pending`. On 2 cores, where fewer processes share the machine, 128 to 185 CPU-minutes would take about 65 to 95 minutes, within CI's 120. With eight jobs the sine bench's four processes and the search's second process oversubscribe the cores and every process runs slower (run 3); four jobs gave no gain (run 5).
 
 What a run costs: a converter transient holds 883 MOSFETs (the comparator 377 of them, 254 in its trim bank; each driver bank 236; each switch 17) and spends about 70% of its time evaluating them. One conversion takes about 38 s of one core at tt (772 s for the old 20-conversion sine part with three to five other ngspice processes on the machine). A converter process uses about 720 MB, and processes slow each other: the first 4 us of a sine part took 53.7 s alone, 57 to 59 s each with four at once and 65 to 68 s each with eight. A comparator decision at the trim bench's tolerance takes about 1 s.
 
