@@ -2,7 +2,9 @@ cdac_weights: bit weights of one sar10_cdac array from its extracted netlist
 
 * TOP driven through 50 ohm. Each bottom plate and VSS returns to ground through
 * its own 0 V source, whose current gives that port's whole capacitance to TOP.
-* The parasitics are capacitors only, so one frequency is enough.
+* The extraction's substrate node is tied to ground inside the cell, so its share
+* is what the source delivers beyond the ports. The parasitics are capacitors
+* only, so one frequency is enough.
 VSRC SRC 0 DC 0 AC 1
 RSRC SRC TOP 50
 VB8 B8 0 0
@@ -32,7 +34,8 @@ let c_b2_ff = imag(i(vb2) / v(top)) * scale
 let c_b1_ff = imag(i(vb1) / v(top)) * scale
 let c_b0_ff = imag(i(vb0) / v(top)) * scale
 let c_bd_ff = imag(i(vbd) / v(top)) * scale
-let top_vss_ff = imag(i(vvss) / v(top)) * scale
+let c_vss_ff = imag(i(vvss) / v(top)) * scale
+let c_top_ff = imag(-i(vsrc) / v(top)) * scale
 
 echo "c_b8_ff = $&c_b8_ff"
 echo "c_b7_ff = $&c_b7_ff"
@@ -44,7 +47,7 @@ echo "c_b2_ff = $&c_b2_ff"
 echo "c_b1_ff = $&c_b1_ff"
 echo "c_b0_ff = $&c_b0_ff"
 echo "c_bd_ff = $&c_bd_ff"
-echo "top_vss_ff = $&top_vss_ff"
+echo "c_top_ff = $&c_top_ff"
 
 * capacitances for sar10.cdac_weights
 echo "B8 $&c_b8_ff" > cdac_weights.txt
@@ -57,6 +60,8 @@ echo "B2 $&c_b2_ff" >> cdac_weights.txt
 echo "B1 $&c_b1_ff" >> cdac_weights.txt
 echo "B0 $&c_b0_ff" >> cdac_weights.txt
 echo "BD $&c_bd_ff" >> cdac_weights.txt
+echo "VSS $&c_vss_ff" >> cdac_weights.txt
+echo "TOP $&c_top_ff" >> cdac_weights.txt
 .endc
 
 .end

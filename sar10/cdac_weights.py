@@ -7,12 +7,17 @@ from sar10.waveform import run_folder
 
 BITS = ["B8", "B7", "B6", "B5", "B4", "B3", "B2", "B1", "B0"]
 PORTS = BITS + ["BD"]
+NAMES = PORTS + ["VSS", "TOP"]
 WEIGHTS = {name: 2 ** (8 - index) for index, name in enumerate(BITS)}
 CODE_SPAN = 512
 
+# The deck prints six significant digits, so the whole top-plate capacitance
+# (about 5.2 pF) less the ports carries up to a few hundredths of a fF of rounding.
+ROUNDING_FF = 0.05
+
 
 def read_capacitances(path):
-    """Capacitance to TOP of each bottom-plate port, in fF, from 'PORT value' lines."""
+    """Capacitances in fF from 'NAME value' lines: each port's to TOP, and TOP's whole."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: missing; the deck did not write it")
@@ -21,8 +26,8 @@ def read_capacitances(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2 or fields[0] not in PORTS:
-            raise ValueError(f"{path}:{number}: expected 'PORT value', got {line!r}")
+        if len(fields) != 2 or fields[0] not in NAMES:
+            raise ValueError(f"{path}:{number}: expected 'NAME value', got {line!r}")
         if fields[0] in values:
             raise ValueError(f"{path}:{number}: {fields[0]} given twice")
         try:
@@ -32,7 +37,7 @@ def read_capacitances(path):
         if not math.isfinite(value) or value <= 0:
             raise ValueError(f"{path}:{number}: {fields[0]} = {value}, expected a positive capacitance")
         values[fields[0]] = value
-    missing = [port for port in PORTS if port not in values]
+    missing = [name for name in NAMES if name not in values]
     if missing:
         raise ValueError(f"{path}: no value for {', '.join(missing)}")
     return values
@@ -48,6 +53,23 @@ def weight_errors(capacitances):
     return {bit: CODE_SPAN * capacitances[bit] / total - WEIGHTS[bit] for bit in BITS}
 
 
+def top_parasitics(capacitances):
+    """TOP's capacitance apart from the bit and BD plates, in fF: to VSS, to substrate and whole.
+
+    The substrate part is what the source delivers beyond every port's current.
+    """
+    array = sum(capacitances[port] for port in PORTS)
+    whole = capacitances["TOP"] - array
+    substrate = whole - capacitances["VSS"]
+    if substrate < -ROUNDING_FF:
+        raise ValueError(
+            f"TOP = {capacitances['TOP']} fF is less than its ports' sum of "
+            f"{array + capacitances['VSS']:.2f} fF"
+        )
+    substrate = max(substrate, 0.0)
+    return capacitances["VSS"], substrate, capacitances["VSS"] + substrate
+
+
 def summary(errors):
     """Root-sum-square and largest magnitude of the nine errors, in LSB."""
     values = [errors[bit] for bit in BITS]
@@ -58,13 +80,17 @@ def main():
     capacitances = read_capacitances(run_folder() / "cdac_weights.txt")
     errors = weight_errors(capacitances)
     rss, largest = summary(errors)
-    total = sum(capacitances.values())
+    total = sum(capacitances[port] for port in PORTS)
+    to_vss, to_substrate, parasitic = top_parasitics(capacitances)
     for bit in BITS:
         print(f"weight_error_{bit.lower()}_lsb = {errors[bit]:.5f}")
     print(f"weight_error_rss_lsb = {rss:.5f}")
     print(f"weight_error_max_lsb = {largest:.5f}")
     print(f"c_array_ff = {total:.2f}")
     print(f"c_unit_ff = {total / CODE_SPAN:.4f}")
+    print(f"top_vss_ff = {to_vss:.2f}")
+    print(f"top_substrate_ff = {to_substrate:.2f}")
+    print(f"top_parasitic_ff = {parasitic:.2f}")
 
 
 if __name__ == "__main__":

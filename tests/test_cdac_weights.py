@@ -13,6 +13,12 @@ def binary_array(unit=9.0, extra=None):
     return caps
 
 
+def with_top(caps, to_vss, to_substrate):
+    caps = dict(caps, VSS=to_vss)
+    caps["TOP"] = sum(caps[port] for port in cdac_weights.PORTS) + to_vss + to_substrate
+    return caps
+
+
 def write(tmp_path, lines):
     path = tmp_path / "cdac_weights.txt"
     path.write_text("\n".join(lines) + "\n")
@@ -52,7 +58,7 @@ def test_summary_takes_the_largest_magnitude_in_either_order():
 
 
 def test_reads_what_the_deck_writes(tmp_path):
-    caps = binary_array(extra={"B5": 0.3})
+    caps = with_top(binary_array(extra={"B5": 0.3}), 120.0, 19.5)
     path = write(tmp_path, [f"{name} {value}" for name, value in caps.items()])
     assert cdac_weights.read_capacitances(path) == pytest.approx(caps)
 
@@ -63,16 +69,16 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_port_fails(tmp_path):
-    caps = binary_array()
+    caps = with_top(binary_array(), 120.0, 19.5)
     del caps["BD"]
     path = write(tmp_path, [f"{name} {value}" for name, value in caps.items()])
-    with pytest.raises(ValueError, match="BD"):
+    with pytest.raises(ValueError, match="no value for BD$"):
         cdac_weights.read_capacitances(path)
 
 
 @pytest.mark.parametrize("line", ["B3 nan", "B3 -76.2", "B3 0", "B3 7.6e+01 extra", "B3 seventy", "B9 72.0"])
 def test_garbled_or_impossible_value_fails(tmp_path, line):
-    caps = binary_array()
+    caps = with_top(binary_array(), 120.0, 19.5)
     del caps["B3"]
     path = write(tmp_path, [f"{name} {value}" for name, value in caps.items()] + [line])
     with pytest.raises(ValueError):
@@ -80,7 +86,44 @@ def test_garbled_or_impossible_value_fails(tmp_path, line):
 
 
 def test_repeated_port_fails(tmp_path):
-    caps = binary_array()
+    caps = with_top(binary_array(), 120.0, 19.5)
     path = write(tmp_path, [f"{name} {value}" for name, value in caps.items()] + ["B7 1152"])
     with pytest.raises(ValueError, match="twice"):
+        cdac_weights.read_capacitances(path)
+
+
+def test_top_parasitic_is_vss_and_substrate():
+    caps = with_top(binary_array(), 119.74, 19.52)
+    assert cdac_weights.top_parasitics(caps) == pytest.approx((119.74, 19.52, 139.26))
+
+
+def test_top_parasitic_reads_back_from_the_file(tmp_path):
+    caps = with_top(binary_array(extra={"B2": 0.4}), 31.5, 8.25)
+    path = write(tmp_path, [f"{name} {value:.6g}" for name, value in caps.items()])
+    to_vss, to_substrate, whole = cdac_weights.top_parasitics(cdac_weights.read_capacitances(path))
+    assert (to_vss, to_substrate, whole) == pytest.approx((31.5, 8.25, 39.75), abs=0.01)
+
+
+def test_top_below_its_ports_fails():
+    caps = with_top(binary_array(), 119.74, 0.0)
+    caps["TOP"] -= 1.0
+    with pytest.raises(ValueError, match="less than"):
+        cdac_weights.top_parasitics(caps)
+
+
+@pytest.mark.parametrize("line", ["TOP nan", "TOP inf", "TOP -5208", "TOP", "VSS 0", "TOP 5208 5209"])
+def test_garbled_top_or_vss_fails(tmp_path, line):
+    caps = with_top(binary_array(), 119.74, 19.52)
+    name = line.split()[0]
+    del caps[name]
+    path = write(tmp_path, [f"{key} {value}" for key, value in caps.items()] + [line])
+    with pytest.raises(ValueError):
+        cdac_weights.read_capacitances(path)
+
+
+def test_missing_top_fails(tmp_path):
+    caps = with_top(binary_array(), 119.74, 19.52)
+    del caps["TOP"]
+    path = write(tmp_path, [f"{key} {value}" for key, value in caps.items()])
+    with pytest.raises(ValueError, match="TOP"):
         cdac_weights.read_capacitances(path)
