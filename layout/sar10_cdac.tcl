@@ -36,32 +36,56 @@ if {$unit eq ""} { error "the MIM generator made no cell" }
 load sar10_cdac
 box values 0 0 0 0
 
-# Interior sites, paired through the array centre
-# A pair is a site in the lower half and its mirror (col, row) -> (33 - col, 17 - row).
+# Dominoes, paired through the array centre
+# Units are placed as vertical dominoes, two units of one bit in adjacent rows
+# whose bottom plates are joined across the gap between them, so the top-plate
+# line crosses that gap over the bit's own plate and not over the grounded
+# shield. A domino is named by its lower site, and its mirror through the
+# centre is (col, row) -> (33 - col, 16 - row).
 proc mirror {site} {
     lassign $site col row
-    list [expr {$::cols + 1 - $col}] [expr {$::rows + 1 - $row}]
+    list [expr {$::cols + 1 - $col}] [expr {$::rows - $row}]
 }
 
-set ring_pairs {}
-for {set row [expr {$rows / 2}]} {$row >= 2} {incr row -1} { lappend ring_pairs [list 1 $row] }
-for {set col 1} {$col <= $cols} {incr col} { lappend ring_pairs [list $col 1] }
-for {set row 2} {$row <= $rows / 2} {incr row} { lappend ring_pairs [list $cols $row] }
+set dominoes {}
+proc claim {site bit} {
+    lassign $site col row
+    set ::owner($site) $bit
+    set ::owner([list $col [expr {$row + 1}]]) $bit
+    lappend ::dominoes $site
+}
+
+set side_dominoes {}
+foreach row {7 5 3 1} { lappend side_dominoes [list 1 $row] }
+foreach row {1 3 5 7} { lappend side_dominoes [list $cols $row] }
+set row_dominoes {}
+for {set col 2} {$col < $cols} {incr col} { lappend row_dominoes [list $col 1] }
 
 # Sites next to the ring, shared out by weight
 # Units there see a dummy on one side, so each bit takes its binary share of
-# them, rounded to whole pairs.
-set ring_total [expr {2 * [llength $ring_pairs]}]
-set shared 0
+# them, rounded to whole pairs of sites. A side domino and its mirror hold four
+# such sites, a domino on the south row and its mirror two.
+set ring_total [expr {4 * [llength $side_dominoes] + 2 * [llength $row_dominoes]}]
+set side_shared 0
+set row_shared 0
 foreach bit $bits {
-    set ring_target($bit) [expr {round($ring_total * $units($bit) / 1024.0)}]
-    if {$bit in {C0 BD}} { set ring_target($bit) 0 }
-    set inner_target($bit) [expr {$units($bit) / 2 - $ring_target($bit)}]
-    incr shared $ring_target($bit)
+    set ring_share [expr {2 * round($ring_total * $units($bit) / 1024.0)}]
+    set side_target($bit) [expr {round([llength $side_dominoes] * $units($bit) / 512.0)}]
+    set row_target($bit) [expr {($ring_share - 4 * $side_target($bit)) / 2}]
+    if {$bit in {C2 C1 C0 BD}} {
+        set side_target($bit) 0
+        set row_target($bit) 0
+    }
+    if {$row_target($bit) < 0} { error "$bit has more side dominoes than ring sites" }
+    set inner_target($bit) [expr {$units($bit) / 4 - $side_target($bit) - $row_target($bit)}]
+    incr side_shared $side_target($bit)
+    incr row_shared $row_target($bit)
 }
-if {2 * $shared != $ring_total} { error "ring shares add up to [expr {2 * $shared}] of $ring_total sites" }
+if {$side_shared != [llength $side_dominoes] || $row_shared != [llength $row_dominoes]} {
+    error "ring shares take $side_shared side and $row_shared row dominoes"
+}
 
-# Deal a list of pair sites, each to the bit furthest behind its target
+# Deal a list of dominoes, each to the bit furthest behind its target
 proc deal {sites targets_name} {
     upvar $targets_name target
     foreach bit $::bits { set taken($bit) 0 }
@@ -76,39 +100,40 @@ proc deal {sites targets_name} {
                 set best_ratio $ratio
             }
         }
-        if {$best eq ""} { error "more sites than units" }
+        if {$best eq ""} { error "more dominoes than units" }
         incr taken($best)
         lappend placed $site $best
     }
     foreach bit $::bits {
-        if {$taken($bit) != $target($bit)} { error "$bit got $taken($bit) of $target($bit) pairs" }
+        if {$taken($bit) != $target($bit)} { error "$bit got $taken($bit) of $target($bit) dominoes" }
     }
     return $placed
 }
 
-foreach {site bit} [deal $ring_pairs ring_target] {
-    set owner($site) $bit
-    set owner([mirror $site]) $bit
+foreach {site bit} [concat [deal $side_dominoes side_target] [deal $row_dominoes row_target]] {
+    claim $site $bit
+    claim [mirror $site] $bit
 }
 
-# Centre: C0 and BD share one pair, C1 takes the next
+# Centre: C2 takes a domino and its mirror, C1 one domino, and C0 and BD the
+# two sites left, unjoined because they are different nets
 set centre_col [expr {$cols / 2}]
-set centre_row [expr {$rows / 2}]
-set owner([list $centre_col $centre_row]) C0
-set owner([mirror [list $centre_col $centre_row]]) BD
-set owner([list [expr {$centre_col + 1}] $centre_row]) C1
-set owner([mirror [list [expr {$centre_col + 1}] $centre_row]]) C1
-set inner_target(C0) 0
-set inner_target(BD) 0
-set inner_target(C1) 0
+set centre_row [expr {$rows / 2 - 1}]
+claim [list $centre_col $centre_row] C2
+claim [mirror [list $centre_col $centre_row]] C2
+claim [list [expr {$centre_col + 1}] $centre_row] C1
+lassign [mirror [list [expr {$centre_col + 1}] $centre_row]] col row
+set owner([list $col $row]) C0
+set owner([list $col [expr {$row + 1}]]) BD
+foreach bit {C2 C1 C0 BD} { set inner_target($bit) 0 }
 
-# Remaining pairs by distance from the centre
+# Remaining dominoes by distance from the centre
 set inner_sites {}
-for {set row 2} {$row <= $rows / 2} {incr row} {
+for {set row 3} {$row < $rows / 2} {incr row 2} {
     for {set col 2} {$col < $cols} {incr col} {
         set site [list $col $row]
         if {[info exists owner($site)]} continue
-        set distance [expr {hypot($col - ($cols + 1) / 2.0, $row - ($rows + 1) / 2.0)}]
+        set distance [expr {hypot($col - ($cols + 1) / 2.0, $row + 0.5 - ($rows + 1) / 2.0)}]
         lappend inner_sites [list $distance $col $row]
     }
 }
@@ -117,8 +142,8 @@ foreach entry [lsort -real -index 0 [lsort -integer -index 1 $inner_sites]] {
     lappend ordered [lrange $entry 1 2]
 }
 foreach {site bit} [deal $ordered inner_target] {
-    set owner($site) $bit
-    set owner([mirror $site]) $bit
+    claim $site $bit
+    claim [mirror $site] $bit
 }
 
 foreach bit $bits { set count($bit) 0 }
@@ -195,6 +220,12 @@ foreach site [array names owner] {
     local_rect via1 $col $row [expr {$x - 0.13}] -0.13 [expr {$x + 0.13}] 0.13
 }
 
+# Bottom plates of each domino joined across the gap between its rows
+foreach site $dominoes {
+    lassign $site col row
+    local_rect metal3 $col $row -1.93 1.00 1.93 [expr {$pitch_y - 1.00}]
+}
+
 # Grounded metal 2 over the tracks between plates, tied into the side dummies
 # The gaps under the top-plate bridges are covered wall to wall.
 for {set col 0} {$col <= $cols} {incr col} {
@@ -212,34 +243,39 @@ for {set row -1} {$row <= $rows} {incr row} {
 }
 
 # Top plates
-# Facing top plates share a metal 4 bridge in the gap between them, and a
-# metal 4 line joins the bridges of each gap and leaves through the ring.
-# The columns next to the ring get a half bridge that stops short of the dummy.
-set line_half 0.25
+# A metal 4 line runs up each column over the units' own top plates, so it
+# sees grounded metal only where it crosses the gap between two rows. Facing
+# columns join in the top row and leave through the ring between two dummies,
+# and the bar that gathers them stands clear of the north dummy row.
+set line_half 0.20
+set line_centre -0.73
 set north [site_y [expr {$rows + 1}]]
-set top_low [expr {$north + 1.50}]
-set top_high [expr {$north + 2.50}]
-set lines {}
-for {set col 2} {$col < $cols} {incr col 2} { lappend lines [expr {[site_x $col] + $pitch_x / 2.0}] }
-foreach col [list 1 $cols] { lappend lines [expr {[site_x $col] - [flip $col] * 2.30}] }
-set lines [lsort -real $lines]
+set exit_half 0.15
+set bar_low [expr {$north + 3.00}]
+set bar_high [expr {$bar_low + 0.30}]
+set exits {}
+for {set col 2} {$col < $cols} {incr col 2} { lappend exits [expr {[site_x $col] + $pitch_x / 2.0}] }
+foreach col [list 1 $cols] { lappend exits [expr {[site_x $col] - [flip $col] * 2.30}] }
+set exits [lsort -real $exits]
 
-for {set row 1} {$row <= $rows} {incr row} {
-    set y0 [site_y $row]
-    for {set col 2} {$col < $cols} {incr col 2} {
-        set middle [expr {[site_x $col] + $pitch_x / 2.0}]
-        rect metal4 [expr {$middle - 0.965}] [expr {$y0 - 0.805}] [expr {$middle + 0.965}] [expr {$y0 + 0.805}]
-    }
-    foreach col [list 1 $cols] {
-        local_rect metal4 $col $row -3.065 -0.805 -1.535 0.805
-    }
+for {set col 1} {$col <= $cols} {incr col} {
+    local_rect metal4 $col 0 [expr {$line_centre - $line_half}] [expr {[site_y 1] - 0.805}] \
+        [expr {$line_centre + $line_half}] [expr {[site_y $rows] + 0.805}]
 }
-foreach middle $lines {
-    rect metal4 [expr {$middle - $line_half}] [expr {[site_y 0] - 1.20}] [expr {$middle + $line_half}] $top_high
+set y0 [site_y $rows]
+for {set col 2} {$col < $cols} {incr col 2} {
+    set middle [expr {[site_x $col] + $pitch_x / 2.0}]
+    rect metal4 [expr {$middle - 0.965}] [expr {$y0 - 0.805}] [expr {$middle + 0.965}] [expr {$y0 + 0.805}]
 }
-set bar_west [expr {[lindex $lines 0] - $line_half}]
-set bar_east [expr {[lindex $lines end] + $line_half}]
-rect metal4 $bar_west $top_low $bar_east $top_high
+foreach col [list 1 $cols] {
+    local_rect metal4 $col $rows -3.065 -0.805 -1.535 0.805
+}
+foreach middle $exits {
+    rect metal4 [expr {$middle - $exit_half}] $y0 [expr {$middle + $exit_half}] $bar_high
+}
+set bar_west [expr {[lindex $exits 0] - $exit_half}]
+set bar_east [expr {[lindex $exits end] + $exit_half}]
+rect metal4 $bar_west $bar_low $bar_east $bar_high
 
 # Dummy ring: both plates to VSS, through metal 4 in the side columns and
 # through the grounded metal 2 everywhere
@@ -258,7 +294,7 @@ foreach col [list 0 [expr {$cols + 1}]] {
 }
 
 # Ports
-port_label TOP metal4 $bar_west $top_low [expr {$bar_west + 1.0}] $top_high 1
+port_label TOP metal4 $bar_west $bar_low [expr {$bar_west + 1.0}] $bar_high 1
 for {set k 0} {$k < [llength $bits]} {incr k} {
     set name $net([lindex $bits $k])
     port_label $name metal2 $bus_west [expr {$bus_y($k) - $bus_half}] [expr {$bus_west + 1.0}] [expr {$bus_y($k) + $bus_half}] [expr {$k + 2}]
