@@ -227,15 +227,24 @@ foreach site $dominoes {
 }
 
 # Grounded metal 2 over the tracks between plates, tied into the side dummies
-# The gaps under the top-plate bridges are covered wall to wall.
+# No track reaches the gap above the top row, so the shield is left open under
+# the top-plate bar there. Its strip along the north dummy row is tied through
+# the corner dummies.
+set channel_low [expr {[site_y $rows] + 1.10}]
+set channel_high [expr {[site_y $rows] + 2.44}]
 for {set col 0} {$col <= $cols} {incr col} {
     set middle [expr {[site_x $col] + $pitch_x / 2.0}]
     set half [expr {[flip $col] < 0 ? 0.65 : 0.30}]
-    rect metal2 [expr {$middle - $half}] [expr {[site_y -1] + 0.60}] [expr {$middle + $half}] [expr {[site_y $rows] + 2.94}]
+    rect metal2 [expr {$middle - $half}] [expr {[site_y -1] + 0.60}] [expr {$middle + $half}] $channel_low
 }
 for {set row -1} {$row <= $rows} {incr row} {
     set y0 [site_y $row]
-    rect metal2 $bus_west [expr {$y0 + 0.60}] $bus_east [expr {$y0 + 2.94}]
+    if {$row < $rows} {
+        rect metal2 $bus_west [expr {$y0 + 0.60}] $bus_east [expr {$y0 + 2.94}]
+    } else {
+        rect metal2 $bus_west [expr {$y0 + 0.60}] $bus_east $channel_low
+        rect metal2 $bus_west $channel_high $bus_east [expr {$y0 + 2.94}]
+    }
     foreach col [list 0 [expr {$cols + 1}]] {
         if {$row >= 0} { local_rect via2 $col $row 0.50 0.72 0.78 1.00 }
         if {$row < $rows} { local_rect via2 $col [expr {$row + 1}] 0.50 -1.00 0.78 -0.72 }
@@ -244,38 +253,27 @@ for {set row -1} {$row <= $rows} {incr row} {
 
 # Top plates
 # A metal 4 line runs up each column over the units' own top plates, so it
-# sees grounded metal only where it crosses the gap between two rows. Facing
-# columns join in the top row and leave through the ring between two dummies,
-# and the bar that gathers them stands clear of the north dummy row.
+# sees grounded metal only where it crosses a gap between two dominoes. The
+# lines meet in a bar in the gap above the top row, and one line takes TOP out
+# between two dummies of the north row.
 set line_half 0.20
 set line_centre -0.73
 set north [site_y [expr {$rows + 1}]]
-set exit_half 0.15
-set bar_low [expr {$north + 3.00}]
+set bar_low [expr {([site_y $rows] + $north) / 2.0 - 0.15}]
 set bar_high [expr {$bar_low + 0.30}]
-set exits {}
-for {set col 2} {$col < $cols} {incr col 2} { lappend exits [expr {[site_x $col] + $pitch_x / 2.0}] }
-foreach col [list 1 $cols] { lappend exits [expr {[site_x $col] - [flip $col] * 2.30}] }
-set exits [lsort -real $exits]
+set exit_half 0.15
+set exit_x [expr {[site_x [expr {$cols / 2}]] + $pitch_x / 2.0}]
+set port_low [expr {$north + 1.50}]
+set port_high [expr {$north + 2.00}]
 
 for {set col 1} {$col <= $cols} {incr col} {
     local_rect metal4 $col 0 [expr {$line_centre - $line_half}] [expr {[site_y 1] - 0.805}] \
-        [expr {$line_centre + $line_half}] [expr {[site_y $rows] + 0.805}]
+        [expr {$line_centre + $line_half}] $bar_high
 }
-set y0 [site_y $rows]
-for {set col 2} {$col < $cols} {incr col 2} {
-    set middle [expr {[site_x $col] + $pitch_x / 2.0}]
-    rect metal4 [expr {$middle - 0.965}] [expr {$y0 - 0.805}] [expr {$middle + 0.965}] [expr {$y0 + 0.805}]
-}
-foreach col [list 1 $cols] {
-    local_rect metal4 $col $rows -3.065 -0.805 -1.535 0.805
-}
-foreach middle $exits {
-    rect metal4 [expr {$middle - $exit_half}] $y0 [expr {$middle + $exit_half}] $bar_high
-}
-set bar_west [expr {[lindex $exits 0] - $exit_half}]
-set bar_east [expr {[lindex $exits end] + $exit_half}]
+set bar_west [expr {[site_x 1] + $line_centre - $line_half}]
+set bar_east [expr {[site_x $cols] - $line_centre + $line_half}]
 rect metal4 $bar_west $bar_low $bar_east $bar_high
+rect metal4 [expr {$exit_x - $exit_half}] $bar_low [expr {$exit_x + $exit_half}] $port_high
 
 # Dummy ring: both plates to VSS, through metal 4 in the side columns and
 # through the grounded metal 2 everywhere
@@ -294,7 +292,7 @@ foreach col [list 0 [expr {$cols + 1}]] {
 }
 
 # Ports
-port_label TOP metal4 $bar_west $bar_low [expr {$bar_west + 1.0}] $bar_high 1
+port_label TOP metal4 [expr {$exit_x - $exit_half}] $port_low [expr {$exit_x + $exit_half}] $port_high 1
 for {set k 0} {$k < [llength $bits]} {incr k} {
     set name $net([lindex $bits $k])
     port_label $name metal2 $bus_west [expr {$bus_y($k) - $bus_half}] [expr {$bus_west + 1.0}] [expr {$bus_y($k) + $bus_half}] [expr {$k + 2}]
