@@ -45,7 +45,10 @@ xlogic clk rst_n en outp outn sample comp_clk
 * clock's lost breakpoints, which sampled those two 3.4 ns late.
 * KLU, device bypass and a 50 ns step ceiling take a third off the run time and
 * leave the codes as they were with the defaults.
-.options klu bypass=1
+* The default reltol of 1e-3 lets the solver decide the comparator at ss_cold:
+* decisions at ideal residues up to 0.34 LSB went the wrong way. At 3e-4 every
+* decision agrees with a run at 1e-4 (design failure notes).
+.options klu bypass=1 reltol=3e-4
 .tran 5n 34u 0 50n
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(vdd) v(vrefp_supply) v(vcm_supply) i(vdd) i(vrefp_source) i(vcm_source)

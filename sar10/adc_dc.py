@@ -58,7 +58,10 @@ xlogic clk rst_n en outp outn sample comp_clk
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd sar10_logic
 
-.options klu bypass=1
+* The default reltol of 1e-3 lets the solver decide the comparator at ss_cold:
+* decisions at ideal residues up to 0.34 LSB went the wrong way. At 3e-4 every
+* decision agrees with a run at 1e-4 (design failure notes).
+.options klu bypass=1 reltol=3e-4
 .tran 5n {stop}n 0 50n
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .control
@@ -187,8 +190,15 @@ def main():
 
     print(f"first_conversion_diff_lsb = {int(codes[0]) - int(codes[1])}")
     linearity = measure.endpoint_linearity(DC_INPUTS_V, codes[2:])
-    for volts, code in zip(DC_INPUTS_V, codes[2:]):
-        print(f"dc_code_{'m' if volts < 0 else 'p'}{abs(volts) * 1000:04.0f}mv = {code}")
+    ideal, slope, intercept = measure.fitted_quantizer(DC_INPUTS_V, codes[2:])
+    for volts, code, expected in zip(DC_INPUTS_V, codes[2:], ideal):
+        name = f"{'m' if volts < 0 else 'p'}{abs(volts) * 1000:04.0f}mv"
+        print(f"dc_code_{name} = {code}")
+        print(f"dc_ideal_code_{name} = {expected}")
+        print(f"dc_code_diff_{name} = {int(code) - int(expected)}")
+    print(f"ideal_code_diff_max = {int(np.max(np.abs(codes[2:] - ideal)))}")
+    print(f"ideal_gain_pct = {(slope * measure.LSB_V - 1) * 100:.3f}")
+    print(f"ideal_zero_code = {intercept:.3f}")
     print(f"inl_max_lsb = {linearity.inl_max_lsb:.3f}")
     print(f"gain_error_pct = {linearity.gain_error_pct:.3f}")
     print(f"offset_error_lsb = {linearity.offset_error_lsb:.3f}")

@@ -66,7 +66,7 @@ def deck():
         "xlogic clk rst_n en outp outn sample comp_clk",
         "+ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0",
         "+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd sar10_logic",
-        ".options klu bypass=1",
+        ".options klu bypass=1 reltol=3e-4",
         f".tran 5n {stop}n 0 50n",
         ".save v(done)",
         ".control",

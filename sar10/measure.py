@@ -237,3 +237,25 @@ def histogram_dnl(codes, sine=False):
         inl_max_lsb=float(np.max(np.abs(inl))),
         missing_codes=int(np.sum(inner == 0)),
     )
+
+
+def fitted_quantizer(inputs_v, codes):
+    """Codes of an ideal quantizer at the converter's own gain and offset.
+
+    Gain and offset come from a median (Theil-Sen) line through the codes, taken at
+    the middle of each code, so one faulty input does not move it. Returns the ideal
+    codes and the line's slope (codes a volt) and intercept (code at zero input).
+    """
+    volts = _vector(inputs_v, 3, "DC inputs")
+    values = _codes(codes, 3, "DC codes").astype(float)
+    if volts.size != values.size:
+        raise ValueError("DC inputs and codes differ in length")
+    if np.unique(volts).size != volts.size:
+        raise ValueError("DC inputs: an input is repeated")
+    first, second = np.triu_indices(volts.size, 1)
+    slope = float(np.median((values[second] - values[first]) / (volts[second] - volts[first])))
+    intercept = float(np.median(values + 0.5 - slope * volts))
+    if slope <= 0:
+        raise ValueError("DC codes do not rise with the input")
+    ideal = np.clip(np.floor(slope * volts + intercept), 0, CODES - 1).astype(int)
+    return ideal, float(slope), float(intercept)

@@ -55,3 +55,63 @@ def test_a_record_cut_before_the_decision_fails():
     keep = time < PERIOD + 62.5e-9 + 20e-9
     with pytest.raises(ValueError, match="ends before"):
         adc_decisions.decisions(time[keep], clock[keep], outp[keep], top_p[keep], top_n[keep])
+
+
+def ideal_conversion(volts, attenuation, offset=0.0, flipped=None):
+    """Decisions and settled end residue of an ideal converter, one decision flipped if asked."""
+    residue = volts + offset
+    decided = []
+    for index, step in enumerate(list(adc_decisions.STEPS_V) + [0.0]):
+        decision = (residue > 0) != (index == flipped)
+        decided.append(decision)
+        residue -= attenuation * step * (1 if decision else -1)
+    return decided, residue
+
+
+def test_ideal_residues_recover_the_attenuation_and_each_residue():
+    inputs = [-1.1, -0.002, 0.0007, 0.41, 1.12]
+    conversions = [ideal_conversion(volts, 0.97, 0.3e-3) for volts in inputs]
+    decided = [row for row, _ in conversions]
+    ends = [end for _, end in conversions]
+    residues, (offset, attenuation) = adc_decisions.ideal_residues(inputs, decided, ends)
+    assert attenuation == pytest.approx(0.97, abs=1e-9)
+    assert offset == pytest.approx(0.3e-3, abs=1e-12)
+    assert residues[:, 0] == pytest.approx(np.array(inputs) + 0.3e-3)
+    assert residues[:, -1] == pytest.approx(ends, abs=1e-12)
+    assert residues[3, 1] == pytest.approx(0.41 + 0.3e-3 - 0.97 * 0.6)
+
+
+def test_an_unsettled_plate_is_not_taken_for_the_residue():
+    # The fourth input's second decision is taken wrongly, 3.1 mV above zero, as a
+    # plate that still lagged the C8 step by more than that would make it.
+    inputs = [-1.1, -0.002, 0.0007, 0.5851, 1.12]
+    conversions = [ideal_conversion(volts, 0.97, flipped=1 if volts == 0.5851 else None)
+                   for volts in inputs]
+    decided = np.array([row for row, _ in conversions])
+    ends = [end for _, end in conversions]
+    residues, _ = adc_decisions.ideal_residues(inputs, decided, ends)
+    wrong = (residues > 0) != decided
+    assert np.argwhere(wrong).tolist() == [[3, 1]]
+    assert residues[3, 1] == pytest.approx(0.5851 - 0.97 * 0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ideal_residues_in_either_order(order):
+    inputs = [-1.1, -0.002, 0.0007, 0.41, 1.12][::order]
+    conversions = [ideal_conversion(volts, 0.96) for volts in inputs]
+    residues, (_, attenuation) = adc_decisions.ideal_residues(
+        inputs, [row for row, _ in conversions], [end for _, end in conversions])
+    assert attenuation == pytest.approx(0.96, abs=1e-9)
+    assert residues[:, 0] == pytest.approx(inputs)
+
+
+def test_ideal_residues_refuse_mismatched_or_too_few_records():
+    conversions = [ideal_conversion(volts, 0.97) for volts in (-0.5, 0.2, 0.7)]
+    decided = [row for row, _ in conversions]
+    ends = [end for _, end in conversions]
+    with pytest.raises(ValueError, match="do not match"):
+        adc_decisions.ideal_residues([-0.5, 0.2], decided, ends)
+    with pytest.raises(ValueError, match="at least three"):
+        adc_decisions.ideal_residues([0.2, 0.2, 0.2], decided, ends)
+    with pytest.raises(ValueError, match="attenuation"):
+        adc_decisions.ideal_residues([-0.5, 0.2, 0.7], decided, [0.3, -0.2, 0.1])
