@@ -58,9 +58,20 @@ PRECISE_RELTOL = 2e-5
 NOISE_START = 10e6
 NOISE_STOP = 100e6
 NOISE_POINTS = 10
-BIAS_STEPS = 20
-BIAS_DRAIN = 0.1
-BIAS_DRAIN_LEAST = 0.02
+BIAS_STEPS = 30
+# Pair current of the noise bias against the transient's mean, largest difference
+BIAS_CURRENT_TOLERANCE = 0.02
+BOLTZMANN = 1.380649e-23
+
+# Holds of the integrating nodes and the tail for the noise bias. Each is a
+# resistor, an inductor and a source: the resistor is open in every transient and
+# closed for the noise run, where the inductor holds the node at its mean level
+# of the integration and leaves it free at the noise frequencies.
+HOLD_NODES = ("dip", "din", "lp", "ln", "tail")
+HOLD_OPEN = 1e15
+HOLD_CLOSED = 1e-3
+HOLD_INDUCTANCE = 1e6
+PAIR = ("m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt", "m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt")
 
 
 class SimulationError(Exception):
@@ -101,6 +112,11 @@ class Comparator:
         self.spread = 0.0
         self.mismatch = None
         self.reltol = reltol
+        self.noise_figures = {}
+        found = re.findall(r"^\.temp\s+(\S+)\s*$", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise SimulationError(f"the header sets the temperature {len(found)} times, expected once")
+        self.temperature = float(found[0])
         if nominal_first:
             found = re.findall(r"^\.param\s+mismatch_factor\s*=\s*(\S+)\s*$", Path(header).read_text(),
                                re.MULTILINE | re.IGNORECASE)
@@ -150,6 +166,13 @@ class Comparator:
             "XLPN LOADP OUTP 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
             "XLNP LOADN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
             "XLNN LOADN OUTN 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+            "* integrating-node holds for the noise bias, open in transients",
+        ]
+        for node in HOLD_NODES:
+            lines += [f"RH{node} xdut.{node} H{node}M {HOLD_OPEN:g}",
+                      f"LH{node} H{node}M H{node} {HOLD_INDUCTANCE:g}",
+                      f"VH{node} H{node} 0 0"]
+        lines += [
             "* The differential signal during integration is far below the default error",
             "* tolerance, which then decides by itself (see RELTOL in comparator_trim.py).",
             f".options reltol={self.reltol:g} bypass=1",
@@ -341,14 +364,17 @@ class Comparator:
     def noise_sigma(self, difference):
         """Input-referred noise of a decision at the given input (an estimate).
 
-        ngspice has no periodic noise analysis, and at the DC balance of the latch the
-        pair sits in triode. We take the pair's white noise from .noise at an
-        integration bias instead, with CLK held at the level where the tail conducts
-        while the reset switches keep DIP at a tenth of the supply and the latch off.
-        The tail current there is below the real one, so the estimate errs high. An
-        integrator of length T passes white noise in a bandwidth of 1/(2T), and T is
-        taken from one transient decision as the time from the clock edge until DIP
-        reaches a third of the supply, where the latch takes over.
+        ngspice has no periodic noise analysis, so we take the pair's noise from
+        .noise at the bias it has while it integrates. One transient decision gives
+        the integration time T (clock edge to DIP at a third of the supply), the
+        pair's mean current over it and the mean levels of the integrating nodes
+        and the tail. For the noise run the clock is held high, so the reset
+        switches are off, and inductors hold those nodes at their mean levels, so
+        the pair carries about its integration current. The tail's gate cannot
+        set that current alone: its gate is the reset switches' gate too, and at
+        ff_hot the level that gives the current leaves them conducting. An
+        integrator of length T passes white noise in a bandwidth of 1/(2T). The
+        figures behind the estimate stay in self.noise_figures.
         """
         self.decide([(0, difference)])
         inputs = [f"alter @vip[pwl] = {pwl([(0.0, self.vcm + difference / 2), (1.0, self.vcm + difference / 2)])}",
@@ -357,39 +383,50 @@ class Comparator:
         lines = inputs + [f"alter @vclk[pwl] = {pwl(clock)}"]
         for bit in range(TRIM_PINS - 1, -1, -1):
             lines.append(f"alter @vt{bit}[pwl] = {pwl([(0.0, 0.0), (1.0, 0.0)])}")
-        lines += ["destroy all", "delete all", "save v(clk) v(xdut.dip)",
-                  f"tran {STEP:.1e} {START + COMPARE:.6e} 0 {MAX_STEP:.1e}",
+        currents = " ".join(f"@{device}[id]" for device in PAIR)
+        nodes = " ".join(f"v(xdut.{node})" for node in HOLD_NODES)
+        edge = START + EDGE / 2
+        lines += ["destroy all", "delete all", f"save v(clk) {nodes} {currents}",
+                  f"tran {STEP / 10:.1e} {START + COMPARE:.6e} 0 {MAX_STEP / 10:.1e}",
                   f"meas tran integration trig v(clk) val={self.vdd / 2:.4f} rise=1 "
-                  f"targ v(xdut.dip) val={self.vdd / 3:.4f} rise=1"]
-        values = self.values(self.command("\n".join(lines)), ["integration"])
+                  f"targ v(xdut.dip) val={self.vdd / 3:.4f} rise=1",
+                  f"let integration_end = {edge:.6e} + integration"]
+        for index, device in enumerate(PAIR):
+            lines.append(f"meas tran pair_current_{index} avg @{device}[id] from={edge:.6e} to=$&integration_end")
+        for node in HOLD_NODES:
+            lines.append(f"meas tran level_{node} avg v(xdut.{node}) from={edge:.6e} to=$&integration_end")
+        names = ["integration", "pair_current_0", "pair_current_1"] + [f"level_{node}" for node in HOLD_NODES]
+        values = self.values(self.command("\n".join(lines)), names)
         integration = values["integration"]
         if not 0 < integration < COMPARE:
             raise SimulationError(f"integration time {integration!r} s is not within the compare phase")
+        target = abs(values["pair_current_0"]) + abs(values["pair_current_1"])
 
-        # Clock level that lets the tail conduct as hard as the reset switches can
-        # still hold DIP near a tenth of the supply, by bisection on the operating
-        # point. Above that level the latch takes over and DIP jumps, so we keep the
-        # highest level found below it.
-        low, high = 0.0, self.vdd
-        for _ in range(BIAS_STEPS):
-            level = (low + high) / 2
-            bias = self.bias(level)
-            if bias["v(xdut.dip)"] < BIAS_DRAIN * self.vdd and bias["v(xdut.lp)"] < self.vdd / 3:
-                low = level
-            else:
-                high = level
-        bias = self.bias(low)
-        if not (BIAS_DRAIN_LEAST * self.vdd < bias["v(xdut.dip)"] < BIAS_DRAIN * self.vdd
-                and bias["v(xdut.lp)"] < self.vdd / 3):
-            raise SimulationError(
-                f"no clock level gives an integration bias (DIP {bias['v(xdut.dip)']:.3f} V, "
-                f"LP {bias['v(xdut.lp)']:.3f} V)")
+        # Operating point with the clock high and the drains held at their mean
+        # levels. The tail's level is found by bisection where the pair carries its
+        # mean integration current, because the mean level gives far less current.
+        hold = []
+        for node in HOLD_NODES:
+            hold += [f"alter @rh{node}[resistance] = {HOLD_CLOSED:g}",
+                     f"alter @vh{node}[dc] = {values[f'level_{node}']:.6f}"]
+        self.command("\n".join(hold))
+        try:
+            tail, bias = self.tail_level(values["level_tail"], target)
+            if abs(bias["current"] / target - 1) > BIAS_CURRENT_TOLERANCE:
+                raise SimulationError(
+                    f"no tail level gives the pair its integration current of {target * 1e6:.2f} uA "
+                    f"(found {bias['current'] * 1e6:.2f} uA)")
 
-        lines = ["destroy all",
-                 f"noise v(xdut.dip,xdut.din) vip dec {NOISE_POINTS} {NOISE_START:.1e} {NOISE_STOP:.1e}",
-                 "setplot noise1",
-                 "print inoise_spectrum"]
-        output = self.command("\n".join(lines))
+            lines = ["destroy all",
+                     f"noise v(xdut.dip,xdut.din) vip dec {NOISE_POINTS} {NOISE_START:.1e} {NOISE_STOP:.1e}",
+                     "setplot noise1",
+                     "print inoise_spectrum"]
+            output = self.command("\n".join(lines))
+        finally:
+            release = []
+            for node in HOLD_NODES:
+                release += [f"alter @rh{node}[resistance] = {HOLD_OPEN:g}", f"alter @vh{node}[dc] = 0"]
+            self.command("\n".join(release))
         densities = [float(value) for value in re.findall(r"^\d+\s+\S+\s+(\S+)\s*$", output, re.MULTILINE)]
         if len(densities) < NOISE_POINTS:
             raise SimulationError("the noise run printed no input-referred spectrum")
@@ -397,17 +434,72 @@ class Comparator:
         sigma = density * math.sqrt(1 / (2 * integration))
         if not math.isfinite(sigma) or sigma <= 0:
             raise SimulationError(f"noise estimate {sigma!r} is not a positive number")
+
+        # Two devices of 4kT(gamma)/gm each, input-referred, give density^2 = 8kT(gamma)/gm
+        kelvin = self.temperature + 273.15
+        self.noise_figures = {
+            "noise_pair_current_ua": target * 1e6,
+            "noise_bias_current_ua": bias["current"] * 1e6,
+            "noise_pair_gm_us": bias["gm"] * 1e6,
+            "noise_tail_level_v": tail,
+            "noise_density_nv": density * 1e9,
+            "noise_integration_ns": integration * 1e9,
+            "noise_gamma": density ** 2 * bias["gm"] / (8 * BOLTZMANN * kelvin),
+            "noise_sigma_mv": sigma * 1e3,
+        }
         return sigma
 
-    def bias(self, level):
-        output = self.command(f"alter @vclk[pwl] = {pwl([(0.0, level), (1.0, level)])}\n"
-                              "destroy all\ndelete all\nop\nprint v(xdut.rst) v(xdut.dip) v(xdut.lp)")
-        return self.values(output, ["v(xdut.rst)", "v(xdut.dip)", "v(xdut.lp)"])
+    def tail_level(self, low, target):
+        """Held tail level at which the pair carries the target current, and its bias.
+
+        Regula falsi with the Illinois step on the logarithm of the current, which
+        is nearly linear in the level, between the mean level and the supply.
+        """
+        def error(level):
+            bias = self.bias(level)
+            return math.log(max(bias["current"], 1e-15) / target), bias
+
+        high = self.vdd
+        error_low, bias_low = error(low)
+        error_high, bias_high = error(high)
+        if error_low > 0 or error_high < 0:
+            raise SimulationError(f"the pair's integration current of {target * 1e6:.2f} uA lies outside "
+                                  f"the tail levels {low:.3f} to {high:.3f} V")
+        side = 0
+        for _ in range(BIAS_STEPS):
+            level = high - error_high * (high - low) / (error_high - error_low)
+            found, bias = error(level)
+            if abs(found) < BIAS_CURRENT_TOLERANCE / 4:
+                return level, bias
+            if found < 0:
+                low, error_low = level, found
+                if side < 0:
+                    error_high /= 2
+                side = -1
+            else:
+                high, error_high = level, found
+                if side > 0:
+                    error_low /= 2
+                side = 1
+        return level, bias
+
+    def bias(self, tail):
+        """Pair current and mean pair gm with the clock high and the tail held at a level."""
+        show = [f"@{device}[{item}]" for device in PAIR for item in ("id", "gm")]
+        output = self.command(f"alter @vclk[pwl] = {pwl([(0.0, self.vdd), (1.0, self.vdd)])}\n"
+                              f"alter @vhtail[dc] = {tail:.6f}\n"
+                              "destroy all\ndelete all\nop\nprint " + " ".join(show))
+        values = self.values(output, [name.lower() for name in show])
+        found = {name: values[name.lower()] for name in show}
+        return {
+            "current": sum(abs(found[f"@{device}[id]"]) for device in PAIR),
+            "gm": sum(found[f"@{device}[gm]"] for device in PAIR) / len(PAIR),
+        }
 
     @staticmethod
     def values(output, names):
         found = {}
-        for name, value in re.findall(r"^\s*([\w.()]+)\s*=\s*(\S+)", output, re.MULTILINE):
+        for name, value in re.findall(r"^\s*([\w.()@\[\]]+)\s*=\s*(\S+)", output, re.MULTILINE):
             try:
                 found[name] = float(value)
             except ValueError:
@@ -551,11 +643,38 @@ class TrimOutcome:
     rounds: int
     ngspice_runs: int
     thresholds: dict
+    noise_figures: dict
+    quiet: "TrimOutcome | None" = None
 
 
-def trim_comparator(header, netlist, folder, seed, vdd, vcm, name="comparator_trim"):
-    """Untrimmed threshold, noise estimate, the tester's search and the residual offset."""
+# Reads graded at a quarter of the estimate as well: a comparator quieter than the
+# estimate reads all high or all low on both neighbours of the threshold
+QUIET_SHARE = 0.25
+
+
+def residual_at(comparator, word):
+    """Threshold of the searched word, its residual offset."""
+    # A word whose reads all agree is bracketed on one side only. The other side
+    # lies within a few steps, and the whole span is the fallback.
+    low, high = comparator.bracket(word, -math.inf, math.inf)
+    if math.isinf(low) or math.isinf(high):
+        near = [max(low, high - RESIDUAL_SPAN), min(high, low + RESIDUAL_SPAN)]
+        try:
+            return comparator.thresholds({word: near}, RESOLUTION, LEVELS)[word]
+        except SimulationError:
+            low, high = max(low, -SPAN), min(high, SPAN)
+            return comparator.thresholds({word: [low, high]}, RESOLUTION, LEVELS)[word]
+    return comparator.thresholds({word: [low, high]}, RESOLUTION, LEVELS)[word]
+
+
+def trim_comparator(header, netlist, folder, seed, vdd, vcm, name="comparator_trim", quiet=False):
+    """Untrimmed threshold, noise estimate, the tester's search and the residual offset.
+
+    With quiet set, the search runs a second time with reads graded at a quarter of
+    the noise estimate, and its outcome is kept in the result's quiet field.
+    """
     comparator = Comparator(header, netlist, folder, vdd, vcm, name=name, nominal_first=True)
+    quiet_outcome = None
     try:
         # The noise comes from the nominal comparator at the corner, because a sample's
         # mismatch can leave one side of the pair nearly off at the integration bias
@@ -580,42 +699,46 @@ def trim_comparator(header, netlist, folder, seed, vdd, vcm, name="comparator_tr
 
         generator = np.random.default_rng(seed)
         result = trim.search(NoisyReader(comparator, sigma, generator))
+        residual = residual_at(comparator, result.word)
 
-        # A word whose reads all agree is bracketed on one side only. The other side
-        # lies within a few steps, and the whole span is the fallback.
-        low, high = comparator.bracket(result.word, -math.inf, math.inf)
-        if math.isinf(low) or math.isinf(high):
-            near = [max(low, high - RESIDUAL_SPAN), min(high, low + RESIDUAL_SPAN)]
-            try:
-                residual = comparator.thresholds({result.word: near}, RESOLUTION, LEVELS)[result.word]
-            except SimulationError:
-                low, high = max(low, -SPAN), min(high, SPAN)
-                residual = comparator.thresholds({result.word: [low, high]}, RESOLUTION, LEVELS)[result.word]
-        else:
-            residual = comparator.thresholds({result.word: [low, high]}, RESOLUTION, LEVELS)[result.word]
+        # The quiet search shares the decisions simulated so far, and draws its
+        # noise from a generator of its own
+        if quiet:
+            quiet_generator = np.random.default_rng([seed, 1])
+            quiet_result = trim.search(NoisyReader(comparator, QUIET_SHARE * sigma, quiet_generator))
+            quiet_outcome = TrimOutcome(
+                quiet_result.word, quiet_result.balance, quiet_result.reads, untrimmed,
+                residual_at(comparator, quiet_result.word), QUIET_SHARE * sigma, 0, 0, 0, {}, {})
     finally:
         comparator.close()
     thresholds = NoisyReader(comparator, sigma, None).known()
     return TrimOutcome(result.word, result.balance, result.reads, untrimmed, residual, sigma,
-                       len(comparator.decisions), comparator.rounds, Comparator.starts, thresholds)
+                       len(comparator.decisions), comparator.rounds, Comparator.starts, thresholds,
+                       dict(comparator.noise_figures), quiet_outcome)
 
 
-def environment_trim():
+def environment_trim(quiet=False):
     """The trim word at the corner and sample that signoff sets in the environment."""
     return trim_comparator(
         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
         int(os.environ["SIGNOFF_SEED"]), float(os.environ["SIGNOFF_VDD"]),
-        float(os.environ["SIGNOFF_VCM"]))
+        float(os.environ["SIGNOFF_VCM"]), quiet=quiet)
 
 
 def main():
-    outcome = environment_trim()
+    outcome = environment_trim(quiet=True)
+    quiet = outcome.quiet
     print(f"trim_word = {outcome.word}")
     print(f"trim_balance = {outcome.balance:.4f}")
     print(f"trim_reads = {outcome.reads}")
-    print(f"vos_trimmed_abs_mv = {abs(outcome.residual) * 1e3:.4f}")
+    print(f"vos_trimmed_estimate_abs_mv = {abs(outcome.residual) * 1e3:.4f}")
+    print(f"trim_word_quiet = {quiet.word}")
+    print(f"trim_balance_quiet = {quiet.balance:.4f}")
+    print(f"vos_trimmed_quiet_abs_mv = {abs(quiet.residual) * 1e3:.4f}")
+    print(f"vos_trimmed_abs_mv = {max(abs(outcome.residual), abs(quiet.residual)) * 1e3:.4f}")
     print(f"vos_untrimmed_mv = {outcome.untrimmed * 1e3:.4f}")
     print(f"noise_sigma_mv = {outcome.noise_sigma * 1e3:.4f}")
+    print(f"noise_sigma_quiet_mv = {quiet.noise_sigma * 1e3:.4f}")
     print(f"decisions = {outcome.decisions}")
     print(f"rounds = {outcome.rounds}")
     print(f"ngspice_runs = {outcome.ngspice_runs}")

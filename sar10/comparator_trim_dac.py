@@ -292,9 +292,8 @@ def main():
                          if word % stride == 0 or abs(word) == trim.WORD_HIGH]
                 thresholds = measure(comparator, batch, thresholds)
         else:
-            # Equal inputs, as in the trim bench: at the integration bias the estimate
-            # rises from 0.48 to 0.87 mV at tt for 31 uV between the inputs
-            sigma = comparator.noise_sigma(0.0)
+            # Equal inputs, as in the trim bench
+            comparator.noise_sigma(0.0)
     finally:
         comparator.close()
     steps, step_max, range_min = step_figures(thresholds)
@@ -315,7 +314,8 @@ def main():
     print(f"trim_step_zero_mv = {max(steps[(-1, 0)], steps[(0, 1)]) * 1e3:.4f}")
     print(f"vos_nominal_mv = {thresholds[0] * 1e3:.4f}")
     if not scan:
-        print(f"noise_sigma_mv = {sigma * 1e3:.4f}")
+        for name, value in comparator.noise_figures.items():
+            print(f"{name} = {value:.5g}")
         print(f"kick_diff_mv = {diff * 1e3:.4f}")
         print(f"kick_diff_mean_mv = {mean * 1e3:.4f}")
         print(f"kick_cm_mv = {cm * 1e3:.4f}")
