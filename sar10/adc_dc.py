@@ -215,3 +215,8 @@ if __name__ == "__main__":
     except ValueError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)
+    except OSError as error:
+        sys.exit(f"adc_dc: {error}")
+    except KeyError as error:
+        from sar10.waveform import unset_variable
+        unset_variable("adc_dc", error)

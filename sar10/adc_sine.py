@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from sar10 import measure
-from sar10.waveform import done_codes, read_columns
+from sar10.waveform import done_codes, read_columns, unset_variable
 
 ROOT = Path.cwd()
 DECK = ROOT / "benches" / "adc_sine.sp"
@@ -133,5 +133,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError) as error:
+    except (BenchError, ValueError, OSError) as error:
         sys.exit(f"adc_sine: {error}")
+    except KeyError as error:
+        unset_variable("adc_sine", error)

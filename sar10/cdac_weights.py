@@ -70,6 +70,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except ValueError as error:
+    except (ValueError, OSError) as error:
         print(f"cdac_weights: {error}", file=sys.stderr)
         sys.exit(1)

@@ -624,5 +624,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, trim.TrimError) as error:
+    except (SimulationError, trim.TrimError, OSError) as error:
         sys.exit(f"comparator_trim: {error}")
+    except KeyError as error:
+        from sar10.waveform import unset_variable
+        unset_variable("comparator_trim", error)

@@ -1,5 +1,6 @@
 """Command bench comparator_trim_dac: trim steps, trim range and kick of the nominal sar10_comp."""
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -240,19 +241,42 @@ def measure(comparator, words, known=None, resolution=RESOLUTION):
     return found
 
 
+def read_scan_table(path):
+    """Threshold of every word, in volts, from a scan table of make trim-scan."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: missing; make trim-scan did not write it")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise SimulationError(f"{path}: empty")
+    if lines[0].strip() != "word,threshold_mv":
+        raise SimulationError(f"{path} is not a scan table (no word,threshold_mv header)")
+    thresholds = {}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            word, value = line.strip().split(",")
+            word, value = int(word), float(value)
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: expected 'word,threshold_mv', got {line!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{path}:{number}: threshold of word {word} is {value}")
+        if thresholds and word <= max(thresholds):
+            raise SimulationError(f"{path}:{number}: word {word} after word {max(thresholds)}, "
+                                  "the words must strictly increase")
+        thresholds[word] = value * 1e-3
+    if sorted(thresholds) != list(range(trim.WORD_LOW, trim.WORD_HIGH + 1)):
+        raise SimulationError(f"{path} does not hold every word, {len(thresholds)} of "
+                              f"{trim.WORD_HIGH - trim.WORD_LOW + 1}")
+    return thresholds
+
+
 def summary(paths):
     """Largest step and smaller range of each scan table, one line a corner."""
     lines = []
     for path in paths:
-        thresholds = {}
-        with open(path) as table:
-            if table.readline().strip() != "word,threshold_mv":
-                raise SimulationError(f"{path} is not a scan table")
-            for line in table:
-                word, value = line.strip().split(",")
-                thresholds[int(word)] = float(value) * 1e-3
-        if sorted(thresholds) != list(range(trim.WORD_LOW, trim.WORD_HIGH + 1)):
-            raise SimulationError(f"{path} does not hold every word")
+        thresholds = read_scan_table(path)
         steps, step_max, range_min = step_figures(thresholds)
         largest = max(steps, key=steps.get)
         over = sum(step > STEP_LIMIT for step in steps.values())
@@ -325,5 +349,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, trim.TrimError) as error:
+    except (SimulationError, trim.TrimError, OSError) as error:
         sys.exit(f"comparator_trim_dac: {error}")
+    except KeyError as error:
+        from sar10.waveform import unset_variable
+        unset_variable("comparator_trim_dac", error)

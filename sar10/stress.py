@@ -115,12 +115,22 @@ def read_instances(text, cell=CELL):
 
 
 def read_raw(path):
-    """Vectors of an ngspice binary rawfile with real values, keyed by lower-case name."""
-    data = Path(path).read_bytes()
+    """Vectors of an ngspice binary rawfile with real values, keyed by lower-case name.
+
+    The scale must be time and strictly increase, and every value must be finite.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: missing; the deck did not write it")
+    data = path.read_bytes()
+    if not data.strip():
+        raise ValueError(f"{path}: empty; the deck wrote no points")
     marker = b"Binary:\n"
     split = data.find(marker)
     if split < 0:
-        raise ValueError(f"{path}: not a binary rawfile")
+        if b"\nValues:\n" in data:
+            raise ValueError(f"{path}: an ascii rawfile; write the nodes with the default binary filetype")
+        raise ValueError(f"{path}: not an ngspice binary rawfile")
     header = data[:split].decode("ascii", "replace").splitlines()
     fields = {}
     names = []
@@ -142,14 +152,25 @@ def read_raw(path):
         points = int(fields["No. Points"])
     except (KeyError, ValueError) as error:
         raise ValueError(f"{path}: no variable or point count") from error
-    if len(set(names)) != count or points < 2:
-        raise ValueError(f"{path}: {len(names)} names for {count} variables, {points} points")
+    if count < 1 or len(set(names)) != count:
+        raise ValueError(f"{path}: {len(set(names))} names for {count} variables")
+    if points < 2:
+        raise ValueError(f"{path}: {points} points, at least 2 needed")
     body = data[split + len(marker):]
     if len(body) != 8 * count * points:
         raise ValueError(f"{path}: {len(body)} bytes of data, expected {8 * count * points}")
+    if names[0] != "time":
+        raise ValueError(f"{path}: the scale is {names[0]}, expected time")
     table = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: values that are not finite")
+    bad = np.argwhere(~np.isfinite(table))
+    if bad.size:
+        point, column = bad[0]
+        raise ValueError(f"{path}: {names[column]} is not finite ({table[point, column]}) at point {point + 1}")
+    falls = np.flatnonzero(np.diff(table[:, 0]) <= 0)
+    if falls.size:
+        point = falls[0] + 1
+        raise ValueError(f"{path}: time does not increase at point {point + 1} "
+                         f"({table[point - 1, 0]:.9e} s, then {table[point, 0]:.9e} s)")
     vectors = {}
     for index, name in enumerate(names):
         match = re.fullmatch(r"v\((.+)\)", name)

@@ -7,6 +7,7 @@ import numpy as np
 
 from sar10 import stress
 from sar10.measure import spectrum
+from sar10.waveform import read_columns
 
 SAMPLES = 64
 CYCLES = 31
@@ -16,8 +17,7 @@ DECK = Path("benches") / "switch_sfdr.sp"
 
 
 def held_samples(path):
-    table = np.loadtxt(path, ndmin=2)
-    times, values = table[:, 0], table[:, 1]
+    times, (values,) = read_columns(path, 1)
     record = []
     for index in range(SAMPLES):
         wanted = FIRST_READ_S + index * PERIOD_S

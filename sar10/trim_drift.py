@@ -7,6 +7,7 @@ from pathlib import Path
 
 from sar10 import trim
 from sar10.comparator_trim import RESOLUTION, SPAN, Comparator, SimulationError, trim_comparator
+from sar10.waveform import unset_variable
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -111,5 +112,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, trim.TrimError, ValueError) as error:
+    except (SimulationError, trim.TrimError, ValueError, OSError) as error:
         sys.exit(f"trim_drift: {error}")
+    except KeyError as error:
+        unset_variable("trim_drift", error)

@@ -161,6 +161,60 @@ def test_scan_summary_needs_every_word(tmp_path):
         comparator_trim_dac.summary([path])
 
 
+def scan_rows():
+    return [f"{word},{word * 0.3:.5f}" for word in range(-127, 128)]
+
+
+def write_scan(path, rows, header="word,threshold_mv"):
+    path.write_text("\n".join([header, *rows]) + "\n")
+    return path
+
+
+def test_clean_scan_table_reads(tmp_path):
+    thresholds = comparator_trim_dac.read_scan_table(write_scan(tmp_path / "tt.csv", scan_rows()))
+    assert sorted(thresholds) == list(range(-127, 128))
+    assert thresholds[100] == pytest.approx(30e-3)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "NaN"])
+def test_scan_table_with_nan_or_infinity_fails(tmp_path, value):
+    rows = scan_rows()
+    rows[140] = f"13,{value}"
+    path = write_scan(tmp_path / "tt.csv", rows)
+    with pytest.raises(SimulationError, match="tt.csv:142: threshold of word 13 is"):
+        comparator_trim_dac.read_scan_table(path)
+    with pytest.raises(SimulationError, match="tt.csv:142"):
+        comparator_trim_dac.summary([path])
+
+
+@pytest.mark.parametrize("index, row", [(140, "12,3.6"), (140, "-3,0.0"), (254, "126,37.8")])
+def test_scan_table_whose_words_do_not_increase_fails(tmp_path, index, row):
+    rows = scan_rows()
+    rows[index] = row
+    with pytest.raises(SimulationError, match=f"tt.csv:{index + 2}: word .* must strictly increase"):
+        comparator_trim_dac.read_scan_table(write_scan(tmp_path / "tt.csv", rows))
+
+
+@pytest.mark.parametrize("row", ["13", "13,0.1,0.2", "13;0.1", "x,0.1", "13,"])
+def test_garbled_scan_row_fails(tmp_path, row):
+    rows = scan_rows()
+    rows[140] = row
+    with pytest.raises(SimulationError, match="tt.csv:142: expected 'word,threshold_mv'"):
+        comparator_trim_dac.read_scan_table(write_scan(tmp_path / "tt.csv", rows))
+
+
+def test_short_empty_or_missing_scan_table_fails(tmp_path):
+    with pytest.raises(SimulationError, match="does not hold every word, 200 of 255"):
+        comparator_trim_dac.read_scan_table(write_scan(tmp_path / "tt.csv", scan_rows()[:200]))
+    with pytest.raises(SimulationError, match="does not hold every word, 0 of 255"):
+        comparator_trim_dac.read_scan_table(write_scan(tmp_path / "tt.csv", []))
+    (tmp_path / "tt.csv").write_text("")
+    with pytest.raises(SimulationError, match="tt.csv: empty"):
+        comparator_trim_dac.read_scan_table(tmp_path / "tt.csv")
+    with pytest.raises(SimulationError, match="ss_cold.csv: missing"):
+        comparator_trim_dac.summary([tmp_path / "ss_cold.csv"])
+
+
 def test_scan_summary_reports_the_largest_step(tmp_path):
     path = tmp_path / "ff_hot.csv"
     rows = [f"{word},{word * 0.3 + (0.5 if word > 63 else 0.0):.5f}" for word in range(-127, 128)]
@@ -244,8 +298,7 @@ def test_carry_words_are_measured_on_a_curve_with_an_error_at_every_carry():
 
 def scan_table(corner):
     path = Path(__file__).parent / "cases" / f"trim_scan_{corner}.csv"
-    rows = path.read_text().split("\n")[1:]
-    return {int(word): float(value) * 1e-3 for word, value in (row.split(",") for row in rows if row)}
+    return comparator_trim_dac.read_scan_table(path)
 
 
 # The bracket-and-widen search that the guided one replaced took 172, 175 and 199

@@ -198,3 +198,46 @@ def test_text_rawfile_fails(tmp_path):
 def test_rawfile_with_nan_fails(tmp_path):
     with pytest.raises(ValueError, match="finite"):
         stress.read_raw(write_raw(tmp_path / "nodes.raw", waves(out=[0.0, np.nan, 1.0, 1.0])))
+
+
+@pytest.mark.parametrize("times", [[0.0, 1e-6, 1e-6, 3e-6], [0.0, 2e-6, 1e-6, 3e-6]])
+def test_rawfile_whose_time_does_not_increase_fails(tmp_path, times):
+    columns = waves(out=1.0)
+    columns["time"] = times
+    with pytest.raises(ValueError, match="nodes.raw: time does not increase at point 3"):
+        stress.read_raw(write_raw(tmp_path / "nodes.raw", columns))
+
+
+@pytest.mark.parametrize("value", [np.inf, -np.inf, np.nan])
+def test_rawfile_with_infinity_in_time_or_a_node_fails(tmp_path, value):
+    columns = waves(out=[0.0, 1.0, value, 1.0])
+    with pytest.raises(ValueError, match=r"nodes.raw: v\(out\) is not finite .* at point 3"):
+        stress.read_raw(write_raw(tmp_path / "nodes.raw", columns))
+    columns = waves(out=1.0)
+    columns["time"] = [0.0, 1e-6, 2e-6, value]
+    with pytest.raises(ValueError, match="nodes.raw: time is not finite .* at point 4"):
+        stress.read_raw(write_raw(tmp_path / "nodes.raw", columns))
+
+
+def test_rawfile_of_one_point_fails(tmp_path):
+    columns = {"time": [0.0], "v(out)": [1.0]}
+    with pytest.raises(ValueError, match="1 points, at least 2"):
+        stress.read_raw(write_raw(tmp_path / "nodes.raw", columns))
+
+
+def test_empty_rawfile_fails(tmp_path):
+    raw = tmp_path / "nodes.raw"
+    raw.write_bytes(b"")
+    with pytest.raises(ValueError, match="nodes.raw: empty"):
+        stress.read_raw(raw)
+
+
+def test_rawfile_of_another_scale_fails(tmp_path):
+    columns = {"frequency": [1.0, 2.0], "v(out)": [1.0, 1.0]}
+    with pytest.raises(ValueError, match="scale is frequency"):
+        stress.read_raw(write_raw(tmp_path / "nodes.raw", columns))
+
+
+def test_missing_rawfile_names_the_file(tmp_path):
+    with pytest.raises(OSError, match="absent.raw: missing"):
+        stress.read_raw(tmp_path / "absent.raw")
