@@ -1,7 +1,12 @@
 """Comparator offset trim for the tester: inputs shorted at VCM, word searched on the codes."""
+import argparse
 import math
 import numbers
+import shlex
+import subprocess
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 CODES = 1024
 UPPER_HALF = CODES // 2
@@ -24,6 +29,8 @@ class TrimError(Exception):
 class TrimResult:
     word: int
     balance: float
+    # Words read, each counted once however often the search looks at it; a word
+    # read is one call of the reader, which returns at least `minimum` codes
     reads: int
 
 
@@ -97,3 +104,80 @@ def search(read, low=WORD_LOW, high=WORD_HIGH, minimum=MINIMUM_READS):
     # better neighbour, the lower word on a tie
     word = low if abs(measure(low)) <= abs(measure(high)) else high
     return TrimResult(word, measure(word), len(cache))
+
+
+def codes_from_file(path):
+    """Reader over a text file of lines 'WORD CODE CODE ...', one line a word."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"{path}: missing")
+    table = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        try:
+            word, codes = int(fields[0]), [int(field) for field in fields[1:]]
+        except ValueError:
+            raise TrimError(f"{path}:{number}: expected 'WORD CODE CODE ...', got {line.strip()!r}") from None
+        if word in table:
+            raise TrimError(f"{path}:{number}: word {word} is given twice")
+        table[word] = codes
+    if not table:
+        raise TrimError(f"{path}: empty, no line 'WORD CODE CODE ...'")
+
+    def read(word):
+        if word not in table:
+            raise TrimError(f"{path}: the search needs word {word}; "
+                            f"add a line '{word} CODE CODE ...' with at least {MINIMUM_READS} codes")
+        return table[word]
+
+    return read
+
+
+def codes_from_command(command):
+    """Reader that runs `command WORD` once a word and takes the codes it prints."""
+    arguments = shlex.split(command)
+    if not arguments:
+        raise TrimError("no command given")
+
+    def read(word):
+        try:
+            result = subprocess.run(arguments + [str(word)], capture_output=True, text=True,
+                                    stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise TrimError(f"{command}: {error}") from None
+        if result.returncode != 0:
+            said = result.stderr.strip().splitlines()
+            raise TrimError(f"'{command} {word}' exited {result.returncode}"
+                            + (f": {said[-1]}" if said else ""))
+        try:
+            return [int(field) for field in result.stdout.split()]
+        except ValueError:
+            raise TrimError(f"'{command} {word}' printed something other than whole codes") from None
+
+    return read
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m sar10.trim",
+        description="Search the comparator trim word on converter codes read with the inputs shorted at VCM.")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--codes", metavar="FILE",
+                        help="codes of each word, one line 'WORD CODE CODE ...' a word")
+    source.add_argument("--command", metavar="CMD",
+                        help="run 'CMD WORD' once a word; it prints that word's codes")
+    arguments = parser.parse_args(argv)
+    read = codes_from_file(arguments.codes) if arguments.codes else codes_from_command(arguments.command)
+    result = search(read)
+    print(f"word = {result.word}")
+    print(f"balance = {result.balance:.4f}")
+    print(f"words_read = {result.reads}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except TrimError as error:
+        sys.exit(f"trim: {error}")

@@ -1,8 +1,13 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sar10 import trim
 
+ROOT = Path(__file__).resolve().parents[1]
 STEP_LSB = 0.6
 
 
@@ -127,3 +132,73 @@ def test_word_pins(word, pins):
 def test_word_outside_the_range_fails(word):
     with pytest.raises(trim.TrimError):
         trim.word_pins(word)
+
+
+# tester command
+
+def codes_file(path, read, words=range(trim.WORD_LOW, trim.WORD_HIGH + 1)):
+    path.write_text("".join(f"{word} {' '.join(str(code) for code in read(word))}\n" for word in words))
+    return path
+
+
+def test_command_finds_the_word_in_a_file_of_codes(tmp_path, capsys):
+    read, threshold = converter_reader(0.2 - STEP_LSB * 30, noise_lsb=0.15, reads=64)
+    trim.main(["--codes", str(codes_file(tmp_path / "codes.txt", read))])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["word"]) == 30
+    assert -1.0 <= float(printed["balance"]) <= 1.0
+    assert 2 <= int(printed["words_read"]) <= 11
+
+
+def test_file_without_a_needed_word_names_it(tmp_path):
+    read, _ = converter_reader(0.2, reads=40)
+    path = codes_file(tmp_path / "codes.txt", read, words=[-127, 127])
+    with pytest.raises(trim.TrimError, match="the search needs word 0; add a line '0 CODE"):
+        trim.main(["--codes", str(path)])
+
+
+@pytest.mark.parametrize("text, message", [("", "empty"), ("# header only\n", "empty"),
+                                           ("3 511 512 x\n", "codes.txt:1: expected"),
+                                           ("3 511\n3 512\n", "word 3 is given twice"),
+                                           ("3 511.5 512\n", "codes.txt:1: expected")])
+def test_garbled_file_of_codes_fails(tmp_path, text, message):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    with pytest.raises(trim.TrimError, match=message):
+        trim.main(["--codes", str(path)])
+
+
+def test_command_is_run_once_a_word(tmp_path):
+    # the threshold crosses zero between words 7 and 8
+    script = tmp_path / "reader.py"
+    log = tmp_path / "words.txt"
+    script.write_text(
+        "import sys\n"
+        "word = int(sys.argv[1])\n"
+        f"open({str(log)!r}, 'a').write(f'{{word}}\\n')\n"
+        "print(' '.join(['512' if word < 8 else '511'] * 40))\n")
+    result = subprocess.run([sys.executable, "-m", "sar10.trim", "--command", f"{sys.executable} {script}"],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[:2] == ["word = 7", "balance = 1.0000"]
+    words = log.read_text().split()
+    assert len(words) == len(set(words)) == int(result.stdout.splitlines()[2].split(" = ")[1])
+
+
+@pytest.mark.parametrize("body", ["sys.exit('no converter')", "print('511 garbage')", "print('')"])
+def test_failing_command_stops_with_one_line(tmp_path, body):
+    script = tmp_path / "reader.py"
+    script.write_text(f"import sys\n{body}\n")
+    result = subprocess.run([sys.executable, "-m", "sar10.trim", "--command", f"{sys.executable} {script}"],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert result.stderr.startswith("trim: ")
+
+
+def test_command_without_arguments_prints_usage_and_fails():
+    result = subprocess.run([sys.executable, "-m", "sar10.trim"], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "usage: python3 -m sar10.trim" in result.stderr
+    assert "Traceback" not in result.stderr
