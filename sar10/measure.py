@@ -43,6 +43,12 @@ class Dnl:
 # cycle count by more than COHERENCE_BINS and fits significantly better there
 # (F ratio of the two residuals above COHERENCE_F, about five sigma). The test
 # scales with the record's own noise, so a noisy but coherent record passes.
+#
+# Quantization error is not random noise. In 64-sample records at 31 cycles
+# through an ideal 10-bit quantizer, about one in 10,000 drifts by 2e-4 to 3e-4
+# bins with F above 25 (200,000 records with random offset, gain and phase). A
+# record of codes is therefore refused only beyond the largest drift that an error
+# of half an LSB in every sample can cause, 7e-4 to 9e-4 bins there.
 COHERENCE_BINS = 2e-4
 COHERENCE_F = 25.0
 
@@ -77,43 +83,81 @@ def _folded_bin(harmonic, signal_bin, length):
     return length - folded if folded > length // 2 else folded
 
 
-def _fitted_cycles(samples, cycles, harmonics):
-    """Cycle count of the periodic signal that best fits the record, within half a bin.
+def _fitted_cycles(samples, cycles, harmonics, quantum=0.0):
+    """Fit of the record near `cycles`: best cycle count, F ratio of the residuals
+    at `cycles` and there, whether it lies at the edge of the span searched, and
+    the largest drift that an error of half a `quantum` in every sample can cause.
 
     The fit carries the harmonics too, because a distorted record fitted with its
     fundamental alone pulls the frequency off by more than the test allows.
+
+    The search stays within a quarter of 1 / harmonics bins of the cycle count.
+    Farther out, two of the fitted columns can fold onto each other or onto the
+    signal (the fifth harmonic of 12.8 cycles in 64 samples sits at Nyquist), and
+    the fit there can match the record as well as the coherent one does. A search
+    over half a bin ended on such trials for nearly every coherent record at 1, 13
+    and 21 cycles in 64. A record off by more than the span fits best at its edge.
     """
     index = np.arange(samples.size)
+    orders = np.arange(1, harmonics + 1)
+
+    def basis(trial):
+        phase = np.outer(2 * np.pi * trial * index / samples.size, orders)
+        columns = np.empty((samples.size, 2 * harmonics + 1))
+        columns[:, 0] = 1.0
+        columns[:, 1::2] = np.sin(phase)
+        columns[:, 2::2] = np.cos(phase)
+        return columns
 
     def residual(trial):
-        phase = 2 * np.pi * trial * index / samples.size
-        columns = [np.ones(samples.size)]
-        for order in range(1, harmonics + 1):
-            columns += [np.sin(order * phase), np.cos(order * phase)]
-        basis = np.column_stack(columns)
-        _, error, _, _ = np.linalg.lstsq(basis, samples, rcond=None)
-        return float(error[0]) if error.size else 0.0
+        columns = basis(trial)
+        fitted = columns @ np.linalg.lstsq(columns, samples, rcond=None)[0]
+        return float(np.sum((samples - fitted) ** 2))
 
-    low, high = cycles - 0.5, cycles + 0.5
+    # golden section
+    span = 0.25 / max(harmonics, 1)
+    low, high = cycles - span, cycles + span
     ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left = high - ratio * (high - low)
-        right = low + ratio * (high - low)
-        if residual(left) < residual(right):
-            high = right
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    left_error, right_error = residual(left), residual(right)
+    while high - low > 1e-9:
+        if left_error < right_error:
+            high, right, right_error = right, left, left_error
+            left = high - ratio * (high - low)
+            left_error = residual(left)
         else:
-            low = left
+            low, left, left_error = left, right, right_error
+            right = low + ratio * (high - low)
+            right_error = residual(right)
     best = 0.5 * (low + high)
     freedom = samples.size - 2 * harmonics - 2
     fitted = max(residual(best), 1e-30)
-    return best, (residual(cycles) - fitted) / (fitted / freedom)
+    edge = abs(best - cycles) > span - 1e-8
+
+    # The drift is the residual's projection on the fit's derivative by the cycle
+    # count, taken orthogonal to the fitted columns. An error within half a quantum
+    # in every sample moves it by at most half a quantum times the derivative's sum
+    # of magnitudes over its sum of squares.
+    columns = basis(cycles)
+    weights = np.linalg.lstsq(columns, samples, rcond=None)[0]
+    ramp = 2 * np.pi * index / samples.size
+    slope = np.zeros(samples.size)
+    for order in range(1, harmonics + 1):
+        sine, cosine = columns[:, 2 * order - 1], columns[:, 2 * order]
+        slope += order * ramp * (weights[2 * order - 1] * cosine - weights[2 * order] * sine)
+    slope -= columns @ np.linalg.lstsq(columns, slope, rcond=None)[0]
+    power = float(np.sum(slope ** 2))
+    reach = 0.5 * quantum * float(np.sum(np.abs(slope))) / power if quantum and power > 0 else 0.0
+    return best, (residual(cycles) - fitted) / (fitted / freedom), edge, reach
 
 
-def spectrum(record, cycles, length=None, harmonics=5):
+def spectrum(record, cycles, length=None, harmonics=5, quantum=0.0):
     """Figures of a coherently sampled sine of `cycles` periods, rectangular window.
 
     The record must hold `length` samples (when given), a cycle count prime to
-    its length and below Nyquist, and a sine at exactly that count.
+    its length and below Nyquist, and a sine at exactly that count. A record that
+    went through a quantizer of step `quantum` may drift as far as its
+    quantization error can move the fit.
     """
     samples = _vector(record, 16, "spectrum record")
     size = samples.size
@@ -139,11 +183,11 @@ def spectrum(record, cycles, length=None, harmonics=5):
         raise ValueError("spectrum record: no dominant sine")
     if signal_bin != cycles:
         raise ValueError(f"spectrum record: signal in bin {signal_bin}, {cycles} expected")
-    best, ratio = _fitted_cycles(samples, cycles, harmonics)
+    best, ratio, edge, reach = _fitted_cycles(samples, cycles, harmonics, quantum)
     drift = abs(best - cycles)
-    if drift > COHERENCE_BINS and ratio > COHERENCE_F:
-        raise ValueError(f"spectrum record: the sine is {drift:.3f} bins off its cycle count, "
-                         "so the record is not coherent")
+    if edge or (drift > max(COHERENCE_BINS, reach) and ratio > COHERENCE_F):
+        raise ValueError(f"spectrum record: the sine is {'at least ' if edge else ''}{drift:.2g} bins "
+                         "off its cycle count, so the record is not coherent")
 
     floor = signal * 1e-20
     rest = max(total - signal, floor)
@@ -172,7 +216,7 @@ def sine_spectrum(codes, cycles, length=None):
     values = _codes(codes, 16, "sine codes")
     if np.any((values == 0) | (values == CODES - 1)):
         raise ValueError("sine codes: the record holds code 0 or 1023, so the sine clipped")
-    return spectrum(values, cycles, length)
+    return spectrum(values, cycles, length, quantum=1.0)
 
 
 def ideal_codes(volts):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -69,6 +71,39 @@ def test_non_coherent_record_fails(offset):
     phase = 2 * np.pi * (31 + offset) * np.arange(64) / 64
     with pytest.raises(ValueError, match="not coherent"):
         measure.sine_spectrum(ideal_codes(1.133 * np.sin(phase + 0.3)), 31, 64)
+
+
+def coherent_codes(generator, cycles, length=64):
+    """A sine near -0.5 dBFS through the ideal quantizer, with its own gain, offset and phase."""
+    amplitude = 1.2 * 10 ** ((-0.5 + generator.uniform(-0.2, 0.2)) / 20)
+    offset = generator.normal(0, 3) * measure.LSB_V
+    phase = 2 * np.pi * cycles * np.arange(length) / length + generator.uniform(0, 2 * np.pi)
+    return ideal_codes(offset + amplitude * np.sin(phase))
+
+
+def test_coherent_quantized_records_are_never_refused():
+    generator = np.random.default_rng(2024)
+    counts = [cycles for cycles in range(1, 32, 2)] * 12
+    for cycles in counts:
+        measure.sine_spectrum(coherent_codes(generator, cycles), cycles, 64)
+
+
+def test_coherent_records_that_drift_the_most_pass():
+    """Records the F test alone refused, found among 100,000 a cycle count."""
+    rows = np.loadtxt(Path(__file__).parent / "cases" / "coherent_quantized_records.csv",
+                      delimiter=",", dtype=int, ndmin=2)
+    assert len(rows) >= 40
+    for cycles, *codes in rows:
+        figures = measure.sine_spectrum(codes, int(cycles), 64)
+        assert figures.signal_bin == cycles
+
+
+@pytest.mark.parametrize("cycles", [1, 13, 21, 31])
+@pytest.mark.parametrize("offset", [0.1, -0.2, 0.45])
+def test_record_off_by_a_large_fraction_of_a_bin_fails(cycles, offset):
+    phase = 2 * np.pi * (cycles + offset) * np.arange(64) / 64
+    with pytest.raises(ValueError, match="not coherent|bin|no dominant sine"):
+        measure.sine_spectrum(ideal_codes(1.133 * np.sin(phase + 0.3)), cycles, 64)
 
 
 def test_coherent_record_with_noise_and_distortion_passes():
