@@ -64,8 +64,9 @@ def read_part(folder, log):
             raise BenchError(f"{log}: {name} printed {len(found)} times")
         powers[name] = float(found[0])
 
-    time, vectors = read_columns(folder / "adc_sine_codes.txt", 11)
-    edges, codes = done_codes(time, vectors[0], vectors[1:])
+    path = folder / "adc_sine_codes.txt"
+    time, vectors = read_columns(path, 11)
+    edges, codes = done_codes(time, vectors[0], vectors[1:], source=path)
     expected = FIRST_SAMPLE_S + DONE_AFTER_SAMPLE_S + PERIOD_S * np.arange(PER_PART)
     if codes.size != PER_PART or np.max(np.abs(edges - expected)) > 20e-9:
         raise BenchError(f"{folder}: {codes.size} DONE pulses at unexpected times, "

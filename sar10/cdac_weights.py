@@ -16,8 +16,11 @@ def read_capacitances(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: missing; the deck did not write it")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise ValueError(f"{path}: empty; the deck wrote no capacitances")
     values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
             continue

@@ -48,7 +48,7 @@ def test_post_script_on_a_missing_or_empty_file_stops_with_one_line(tmp_path, be
     result = run([f"sar10.{bench}"], tmp_path, SIGNOFF_DIR=str(tmp_path))
     assert_one_line_failure(result)
     assert name in result.stderr
-    assert ("empty" if empty else "missing") in result.stderr or bench == "cdac_weights"
+    assert ("empty" if empty else "missing") in result.stderr
 
 
 @pytest.mark.parametrize("empty", [False, True])

@@ -84,3 +84,11 @@ def test_repeated_port_fails(tmp_path):
     path = write(tmp_path, [f"{name} {value}" for name, value in caps.items()] + ["B7 1152"])
     with pytest.raises(ValueError, match="twice"):
         cdac_weights.read_capacitances(path)
+
+
+@pytest.mark.parametrize("text", ["", "\n  \n"])
+def test_empty_file_fails(tmp_path, text):
+    path = tmp_path / "cdac_weights.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="cdac_weights.txt: empty"):
+        cdac_weights.read_capacitances(path)
