@@ -127,3 +127,11 @@ def test_missing_top_fails(tmp_path):
     path = write(tmp_path, [f"{key} {value}" for key, value in caps.items()])
     with pytest.raises(ValueError, match="TOP"):
         cdac_weights.read_capacitances(path)
+
+
+@pytest.mark.parametrize("text", ["", "\n  \n"])
+def test_empty_file_fails(tmp_path, text):
+    path = tmp_path / "cdac_weights.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="cdac_weights.txt: empty"):
+        cdac_weights.read_capacitances(path)
