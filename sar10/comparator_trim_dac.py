@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from sar10 import trim
+from sar10.waveform import read_columns
 from sar10.comparator_trim import PRECISE_RELTOL, Comparator, SimulationError
 
 # A step is the difference of two thresholds, each within half of this
@@ -169,12 +170,12 @@ def kick(header, netlist, folder, vdd):
     if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.IGNORECASE):
         raise SimulationError("the kick run failed, see comparator_kick.log")
     try:
-        table = np.loadtxt(Path(folder) / "comparator_kick.txt", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"the kick run wrote no waveform: {error}") from None
-    if table.shape[1] != 6 or len(table) < 100:
-        raise SimulationError("the kick waveform does not hold CLK, INP and INN")
-    return kick_figures(table[:, 0], table[:, 1], table[:, 3], table[:, 5], vdd)
+        time, (clock, top_p, top_n) = read_columns(Path(folder) / "comparator_kick.txt", 3)
+    except SystemExit as error:
+        raise SimulationError(f"the kick waveform: {error}") from None
+    if time.size < 100:
+        raise SimulationError(f"the kick waveform holds {time.size} points, at least 100 needed")
+    return kick_figures(time, clock, top_p, top_n, vdd)
 
 
 def interpolate(known, word):

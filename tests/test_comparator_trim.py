@@ -310,3 +310,19 @@ def test_carry_words_on_the_scanned_curves_take_under_150_decisions(corner):
     found = comparator_trim_dac.measure(comparator, comparator_trim_dac.carry_words())
     assert max(abs(found[word] - table[word]) for word in found) <= comparator_trim_dac.RESOLUTION / 2
     assert len(comparator.decisions) < 150
+
+
+def test_kick_waveform_with_time_going_back_fails(tmp_path, monkeypatch):
+    from sar10 import comparator_trim_dac
+    time = np.linspace(0, 50e-9, 200)
+    rows = np.column_stack([time, np.where(time > 25e-9, 1.8, 0.0), time, np.full_like(time, 0.6),
+                            time, np.full_like(time, 0.6)])
+    rows[120, [0, 2, 4]] = rows[100, 0]
+    np.savetxt(tmp_path / "comparator_kick.txt", rows)
+
+    class Done:
+        returncode = 0
+        stdout = stderr = ""
+    monkeypatch.setattr(comparator_trim_dac.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(comparator_trim_dac.SimulationError, match="time does not increase"):
+        comparator_trim_dac.kick("header.spice", "cells.spice", tmp_path, 1.8)
