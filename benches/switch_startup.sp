@@ -36,7 +36,7 @@ save v(vdd) v(sample) v(vin) v(top) v(xsw.g) v(xsw.cbt) v(xsw.cbb) v(xsw.x) v(xs
 option trtol=1
 tran 0.1n 23.5u
 
-* start-up in 125 ns cycles from VDD at 90%
+* boost capacitor from VDD at 90%, in 125 ns cycles
 meas tran vdd_final_v find v(vdd) at=10u
 let vdd_limit = 0.9 * vdd_final_v
 meas tran vdd_ready_s when v(vdd)=$&vdd_limit rise=1
@@ -44,13 +44,45 @@ let boost = v(xsw.cbt) - v(xsw.cbb)
 meas tran boost_settled_v find boost at=12u
 let boost_limit = 0.95 * boost_settled_v
 meas tran boost_ready_s when boost=$&boost_limit rise=1
-let settle_cycles = (boost_ready_s - vdd_ready_s) / 125n
-echo "settle_cycles = $&settle_cycles"
+let boost_cycles = (boost_ready_s - vdd_ready_s) / 125n
+echo "boost_cycles = $&boost_cycles"
 
-* gate drive at the end of the first and a late track phase
+* gate drive 10 ns before the end of each track phase after power-up
 let drive = v(xsw.g) - v(vin)
+meas tran track_drive_1_v find drive at=2.74u
+meas tran track_drive_2_v find drive at=4.74u
+meas tran track_drive_3_v find drive at=6.74u
+meas tran track_drive_4_v find drive at=8.74u
+meas tran track_drive_5_v find drive at=13.74u
+meas tran track_drive_6_v find drive at=15.74u
 meas tran first_drive_v find drive at=2.74u
 meas tran late_drive_v find drive at=15.74u
+
+* track phases until the drive stays within 5% of the last one before power-down
+* Each test asks for a drive inside the band, so a NaN counts as unsettled.
+let drive_limit = 0.05 * abs(track_drive_6_v)
+let settle_cycles = 1
+if abs(track_drive_1_v - track_drive_6_v) le drive_limit
+else
+  let settle_cycles = 2
+end
+if abs(track_drive_2_v - track_drive_6_v) le drive_limit
+else
+  let settle_cycles = 3
+end
+if abs(track_drive_3_v - track_drive_6_v) le drive_limit
+else
+  let settle_cycles = 4
+end
+if abs(track_drive_4_v - track_drive_6_v) le drive_limit
+else
+  let settle_cycles = 5
+end
+if abs(track_drive_5_v - track_drive_6_v) le drive_limit
+else
+  let settle_cycles = 6
+end
+echo "settle_cycles = $&settle_cycles"
 
 * top plate after the full-range step, end of track
 let step_error = v(top) - v(vin)
