@@ -53,6 +53,18 @@ Every corner sets VREFP = 1.2 V and VCM = 0.6 V.
      - 85 C
      - high
      - block benches, array
+   * - slow_cold_high
+     - ss
+     - 1.9 V
+     - -40 C
+     - high
+     - switch stress
+   * - fast_cold_high
+     - ff
+     - 1.9 V
+     - -40 C
+     - low
+     - switch stress
    * - ff_hot
      - ff
      - 1.9 V
@@ -86,10 +98,10 @@ be48a1e unless a note says otherwise.
      - ff_high_passives
    * - decision_time
      - ≤ 20 ns
-     - 5.91 ns
-     - 3.58 ns
-     - 5.46 ns
-     - 3.31 ns
+     - 5.91 ns (3)
+     - 3.58 ns (3)
+     - 5.46 ns (3)
+     - 3.31 ns (3)
    * - trim_step
      - ≤ 1.2 mV
      - 0.375 mV
@@ -110,10 +122,10 @@ be48a1e unless a note says otherwise.
      - 108.70 dB
    * - switch_startup
      - ≤ 2 cycles
-     - 0.44
-     - 0.43
-     - 0.43
-     - 0.43
+     - 0.44 (2)
+     - 0.43 (2)
+     - 0.43 (2)
+     - 0.43 (2)
    * - switch_stress
      - ≤ 1.95 V
      - 1.734 V
@@ -151,9 +163,20 @@ it, and gave no value. The figures are from a rerun of that corner alone on the
 same commit, ``signoff sim -j 1 crossings/sar10_crossings.toml
 comparator_trim_dac --corner ff_high_passives`` (824 s).
 
+(2) At be48a1e the bench counted cycles until the boost capacitor, rather than
+the gate drive, came within 5% of its settled value. It now counts track
+phases after power-up until the gate drive at the end of every later track
+phase is within 5% of the drive at the end of the last one before the
+power-down. These four crossings have not been run on that count yet.
+
+(3) At be48a1e the comparator decided with trim word 0 only. The bench now
+also decides with words +127 and -127, each at 0.5 mV about its own threshold,
+and gives the worst of the three. These four crossings have not been run on
+that bench yet.
+
 The switch meets every row at every crossing. Its thin-oxide stress follows
-the supply, and the worst case is ff_high_passives at 1.91 V, the same 1.9 V
-supply as ff_hot. The 5 V devices in the switch see up to 2.98 V there. With the
+the supply, and the worst case of these four is ff_high_passives at 1.91 V, the
+same 1.9 V supply as ff_hot. The 5 V devices in the switch see up to 2.98 V there. With the
 supply at 1.7 V the sampling switch still has 1.52 to 1.58 V of gate drive at
 the end of the first track, and the SFDR stays above 98 dB.
 
@@ -170,6 +193,54 @@ The array has no supply, so only the capacitor corner reaches it. Its weights
 at ss_low_passives and ff_high_passives are the ones the array configuration
 finds at ff_hot and ss_cold. The unit measures 8.18 fF with the capacitors low
 and 11.90 fF with them high.
+
+Switch stress at 1.9 V and -40 C
+--------------------------------
+
+The sign-off corners and the crossings above put 1.9 V only with 85 C, while
+the switch's stress at ss_cold already rises 34 mV above its 1.7 V supply. We
+therefore ran the two switch benches at 1.9 V and -40 C on both process corners
+as well. The switch is the schematic and the array is its extraction, as in
+every other crossing run. The figures come from ``signoff sim
+crossings/sar10_crossings.toml switch_startup switch_sfdr --corner NAME`` on
+commit 1fb01bc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow_cold_high
+     - fast_cold_high
+   * - switch_stress
+     - ≤ 1.95 V
+     - 1.927 V
+     - 1.917 V
+   * - switch_channel_change_stress
+     - ≤ 1.95 V
+     - 1.927 V
+     - 1.917 V
+   * - switch_powerdown_track_stress
+     - ≤ 1.95 V
+     - 1.900 V
+     - 1.900 V
+   * - switch_stress_sine
+     - ≤ 1.95 V
+     - 1.928 V
+     - 1.918 V
+
+Every 1.8 V device stays within the limit at both corners. The largest stress
+is the drain-source voltage of the NMOS in the second SAMPLE buffer stage
+(``xbuf2n``) just after SAMPLE falls, 28 mV above the supply at slow_cold_high
+and 18 mV at fast_cold_high, which leaves 22 mV of margin. In the power-down with SAMPLE
+high the stress is the supply itself. The 5 V devices see up to 2.99 V
+(slow_cold_high) and 2.94 V (fast_cold_high), in the same power-down, on the
+boost capacitor's recharge device (``xchg``).
+
+The same runs give an SFDR of 99.90 dB (slow_cold_high) and 96.81 dB
+(fast_cold_high), and a start-up of one track phase at both corners, with a
+gate drive of 1.749 and 1.705 V at the end of the last track before the
+power-down. Neither row is held at these two corners.
 
 One-pass trim
 -------------
