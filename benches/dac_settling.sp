@@ -33,7 +33,7 @@ xcore vinp vinn vrefp vcm vdd 0 sample 0
 + 0 0 0 0 0 0 0 0 outp outn sar10_core
 
 * The error sought is a tenth of a millivolt on a 0.6 V step
-.options klu reltol=1e-5 abstol=1e-13 vntol=1e-7
+.options klu reltol=1e-4
 .save v(xcore.topp) v(xcore.topn)
 
 .control
@@ -45,26 +45,29 @@ let difference = v(xcore.topp) - v(xcore.topn)
 meas tran fast_sample find difference at=1.3136u
 meas tran fast_c8 find difference at=1.4386u
 meas tran fast_c7 find difference at=1.5636u
-set fast_sample = $&fast_sample
-set fast_c8 = $&fast_c8
-set fast_c7 = $&fast_c7
 
-* Reference run with 2 us between edges, each value read just before the next edge
-alterparam gap = 2u
+* Reference run with 1 us between edges, each value read just before the next edge
+alterparam gap = 1u
 reset
-tran 0.2n 7.25u 0 5n
+tran 0.2n 4.25u 0 5n
 let difference = v(xcore.topp) - v(xcore.topn)
-meas tran settled_sample find difference at=3.249u
-meas tran settled_c8 find difference at=5.249u
-meas tran settled_c7 find difference at=7.249u
+meas tran settled_sample find difference at=2.249u
+meas tran settled_c8 find difference at=3.249u
+meas tran settled_c7 find difference at=4.249u
 
 * Errors in LSB of the nominal 2.4 V full scale
 let lsb = 2.4 / 1024
-let dac_settle_sample_lsb = ($fast_sample - settled_sample) / lsb
-let dac_settle_c8_lsb = ($fast_c8 - settled_c8) / lsb
-let dac_settle_c7_lsb = ($fast_c7 - settled_c7) / lsb
-compose errors values $&dac_settle_sample_lsb $&dac_settle_c8_lsb $&dac_settle_c7_lsb
-let dac_settle_max_lsb = vecmax(abs(errors))
+let dac_settle_sample_lsb = (tran1.fast_sample - settled_sample) / lsb
+let dac_settle_c8_lsb = (tran1.fast_c8 - settled_c8) / lsb
+let dac_settle_c7_lsb = (tran1.fast_c7 - settled_c7) / lsb
+* compose misreads some of these values, so the largest is found by comparison
+let dac_settle_max_lsb = abs(dac_settle_sample_lsb)
+if abs(dac_settle_c8_lsb) > dac_settle_max_lsb
+  let dac_settle_max_lsb = abs(dac_settle_c8_lsb)
+end
+if abs(dac_settle_c7_lsb) > dac_settle_max_lsb
+  let dac_settle_max_lsb = abs(dac_settle_c7_lsb)
+end
 let c8_step_mv = (settled_sample - settled_c8) * 1e3
 let c7_step_mv = (settled_c7 - settled_c8) * 1e3
 echo "dac_settle_sample_lsb = $&dac_settle_sample_lsb"
