@@ -73,9 +73,15 @@ let resolution_coarse = 0.1m
 let resolution_fine = 40u
 let step_coarse = 1n
 let step_fine = 50p
+let step_decision = 100p
 let reltol_coarse = 2e-5
 let reltol_fine = 1e-4
 let search_stop = 35n
+
+* Word 0 runs all three decisions for the latch figures, the others two
+let stop_w0 = 380n
+let stop_p127 = 295n
+let stop_m127 = 295n
 
 * Loop state is made here, before any run, so it lives in the constant plot and
 * outlasts the destroy before each run. The destroy keeps a failed run from
@@ -141,7 +147,8 @@ foreach word w0 p127 m127
 
   * decisions at -0.5, +0.5 and -0.5 mV about the threshold
   * At reltol 1e-3 a 50 ps step came within 0.01 ns of a 20 ps step. At 1e-4 and
-  * tt, 100 ps steps read 0.02 to 0.03 ns less than 50 ps.
+  * tt, 100 ps steps read 0.02 to 0.03 ns less than 50 ps, against a limit of
+  * 20 ns, in half the time.
   let level = common + threshold / 2
   alter vthp dc = level
   let level = common - threshold / 2
@@ -149,7 +156,8 @@ foreach word w0 p127 m127
   let tolerance = reltol_fine
   option reltol=$&tolerance
   destroy all
-  tran $&step_fine 380n 0 $&step_fine
+  let decision_stop = stop_{$word}
+  tran $&step_decision $&decision_stop 0 $&step_decision
   meas tran t_pos_{$word} trig v(clk) val=$&half rise=2 targ v(outp) val=$&half td=145n rise=1
   meas tran t_neg_{$word} trig v(clk) val=$&half rise=3 targ v(outn) val=$&half td=270n rise=1
   let positive = t_pos_{$word}

@@ -102,7 +102,9 @@ def main():
     plate_error = np.max(np.abs(residue - ideal)) / lsb
 
     print(f"decisions = {len(rows)}")
-    print(f"codes = {' '.join(str(int(''.join('1' if bit else '0' for bit in row), 2)) for row in decided)}")
+    for volts, row in zip(INPUTS_V, decided):
+        name = f"{'m' if volts < 0 else 'p'}{abs(volts) * 1000:06.1f}mv".replace(".", "p")
+        print(f"code_{name} = {int(''.join('1' if bit else '0' for bit in row), 2)}")
     print(f"fit_offset_mv = {offset * 1e3:.4f}")
     print(f"fit_attenuation = {attenuation:.5f}")
     print(f"wrong_decisions = {int(np.count_nonzero(wrong))}")
