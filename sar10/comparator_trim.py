@@ -387,7 +387,7 @@ class Comparator:
         nodes = " ".join(f"v(xdut.{node})" for node in HOLD_NODES)
         edge = START + EDGE / 2
         lines += ["destroy all", "delete all", f"save v(clk) {nodes} {currents}",
-                  f"tran {STEP / 10:.1e} {START + COMPARE:.6e} 0 {MAX_STEP / 10:.1e}",
+                  f"tran {STEP / 4:.1e} {START + COMPARE:.6e} 0 {MAX_STEP / 4:.1e}",
                   f"meas tran integration trig v(clk) val={self.vdd / 2:.4f} rise=1 "
                   f"targ v(xdut.dip) val={self.vdd / 3:.4f} rise=1",
                   f"let integration_end = {edge:.6e} + integration"]
