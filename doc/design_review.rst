@@ -20,12 +20,14 @@ stands in ``signoff/pending`` until it has one.
        Ci/(Ctot + Cp), so the coded range shrinks to about ±1.17 V. A 1.2 V sine
        clips and DC inputs at ±1.2 V leave 8 LSB of endpoint INL.
      - blocker
-     - Cp is held under 2% of Ctot at ff_hot. The sine runs at -0.5 dBFS and the DC
-       inputs stay within ±1.14 V. ``sar10.measure`` refuses a sine record that
-       holds code 0 or 1023.
-     - ``adc_dc`` prints ``full_scale_v`` beside ``gain_error_pct``.
-       ``tests/test_measure.py`` refuses a clipped record. The model's unit test
-       at Cp = 2% is open until the model exists.
+     - The sine runs at -0.5 dBFS and the DC inputs stay within ±1.14 V.
+       ``sar10.measure`` refuses a sine record that holds code 0 or 1023. Cp was
+       to be held under 2% of Ctot at ff_hot, and the first drawn array alone
+       broke that budget (R23).
+     - The project's row ``full_scale`` holds ``adc_dc.full_scale_v`` to at
+       least 2.342 V at every corner. ``tests/test_measure.py`` refuses a
+       clipped record. The model's unit test at Cp = 2% is open until the model
+       exists.
    * - R2
      - The kit's MIM model is a bare capacitor, so the array alone gives exact
        ratios and no attenuation, and model and transistors disagree at the
@@ -107,10 +109,11 @@ stands in ``signoff/pending`` until it has one.
        is about 121 x 94 um before routing, 26% over the first area budget.
      - minor
      - The area is budgeted from the tile, and the drawn wiring goes back into
-       Cp.
+       Cp. The first drawn array's wiring put 139 fF on the top plate, which
+       broke the Cp budget (R23).
      - ``sar10_cdac.area_um2`` and ``sar10_cdac.wiring_fF`` from the drawn array,
-       and the array's top-plate capacitance printed by ``cdac_weights``
-       (datasheet, Layout).
+       and the top plate's whole parasitic (to VSS and to substrate) printed by
+       ``cdac_weights`` and reported by the row ``top_plate_parasitic``.
    * - R11
      - A multiplexer that changes channel on DONE steps VIN while the switch is in
        track. The boost capacitor lifts the gate with VIN at once while the 4.7 pF
@@ -217,3 +220,66 @@ stands in ``signoff/pending`` until it has one.
        whole pairs, and the even columns are mirrored so that edge units see the
        same neighbours.
      - ``weight_error_rss`` on the extracted array.
+   * - R20
+     - ``dc_linearity`` read 1.29 LSB at ss_cold with the error at the MSB
+       transition, and the sine lost 4.5 dB against an ideal quantizer there. The
+       decision bench judged each decision by the plates, so an unsettled DAC
+       would count as a right decision.
+     - serious
+     - The converter benches ran at the default solver tolerance, which decided
+       the comparator at ss_cold (design failure notes, "Converter: the solver
+       decided the comparator at ss_cold"). They now run at reltol = 3e-4.
+     - ``adc_decisions`` judges every decision against the ideal residue over
+       seven inputs, two of them next to zero, held by ``decision_residue``.
+       ``dac_settling`` holds the error at the compare instant after the sampling
+       edge and the C8 and C7 steps to 0.25 LSB. ``adc_dc`` prints each code
+       beside an ideal quantizer's. ``make sine-corners`` runs the sine at
+       ss_cold and ff_hot.
+   * - R21
+     - ``switch_startup`` followed the boost capacitor, which follows the supply
+       ramp, so it read 0.43 cycles with the bootstrap broken.
+     - serious
+     - The figure counts track phases until the gate drive less the input, at the
+       end of a track phase, stays within 5% of its settled value, over track
+       phases at several input levels.
+     - The planted bootstrap slip is caught by ``switch_startup`` as well as by
+       ``switch_sfdr``.
+   * - R22
+     - The noise estimate held the reset switches half on, so they set the gain
+       and added noise, and it rose in the cold.
+     - serious
+     - The estimate is taken with the reset switches off and the pair at the mean
+       current of its integration. ``comparator_trim`` grades its reads at the
+       estimate and at a quarter of it, and ``trimmed_offset`` holds the worse.
+     - ``comparator_trim_dac`` prints the tail current, gm, density, integration
+       time, sigma and excess noise factor at every corner (datasheet, noise
+       table). ``comparator_trim`` prints both residuals.
+   * - R23
+     - The drawn array put 139 fF on each top plate, and with the switch and the
+       comparator the coded range was ±1.150 V at ff_hot against ±1.171 V.
+     - serious
+     - The top-plate wiring runs over the units' own plates (66.5 fF left) and
+       the sampling switch is 10 um wide instead of 30 um.
+     - The project's row ``full_scale`` at every corner, and the array's whole
+       top-plate parasitic reported by ``top_plate_parasitic``.
+   * - R24
+     - A die trimmed once at 27 C can leave more than 1.5 mV at -40 C, while the
+       row searches at each corner.
+     - serious
+     - The datasheet gives production's one-pass residual at both temperature
+       ends beside the per-corner figure.
+     - ``trim_drift`` in ``make crossings``, over the comparator's samples at
+       each process corner (datasheet, Production trim).
+   * - R25
+     - A raw file with time going back, a scan table with a NaN and an empty file
+       gave figures, bench scripts outside signoff stopped with a traceback, and
+       about one coherent record in ten thousand was refused.
+     - serious
+     - Every reader refuses a time that does not increase, unequal time bases,
+       NaN or infinity and short or empty files with a one-line error, the
+       scripts stop with one line, and the coherence test allows the drift that
+       quantization can cause.
+     - ``tests/test_waveform.py``, ``tests/test_stress.py``,
+       ``tests/test_comparator_trim.py``, ``tests/test_bench_errors.py`` and the
+       coherent records of ``tests/cases/``.
+

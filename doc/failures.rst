@@ -103,10 +103,12 @@ of ``comparator_trim`` runs at 1e-4, in about half the time, and
 samples a corner, against the same samples of the clean-clone run of 5133177),
 the search kept every one of the nine words, the untrimmed thresholds moved by at
 most 0.38 mV (the new resolution is 0.5 mV) and the residuals by at most 0.12 mV
-(ff_hot sample 3, 0.30 to 0.18 mV). The converter benches run at the default tolerance.
-Their wrong last decisions in the first converter were not solver error but the
-comparator's kick (see "Converter: kickback decides the last bits"): at
-reltol = 2e-5 all 90 decisions of a nine-conversion run came out the same.
+(ff_hot sample 3, 0.30 to 0.18 mV). The wrong last decisions of the first
+converter at tt were not solver error but the comparator's kick: at
+reltol = 2e-5 all 90 decisions of a nine-conversion run came out the same. At
+ss_cold the default tolerance did decide the comparator (see "Converter: the
+solver decided the comparator at ss_cold"), and the converter benches now run at
+reltol = 3e-4.
 
 Comparator trim bench: disagreeing decisions near the threshold
 ---------------------------------------------------------------
@@ -193,9 +195,34 @@ comparator and all wiring. The drawn array alone adds 139 fF a side (120 fF to
 VSS and 19.5 fF to substrate): metal 5 straps over the bridges gave 187 fF,
 metal 4 lines 139 fF, and leaving out the grounded metal 2 shields would give
 95 fF but a weight error of 0.11 to 0.13 LSB, over the 0.085 LSB limit. The
-shields were kept. The coded range shrinks to about ±1.15 V, which still holds
-the -0.5 dBFS sine (1.133 V) and the ±1.14 V DC inputs, and the gain error
-grows by about 1%.
+shields were kept. The coded range shrank to ±1.150 V at ff_hot, which still held
+the -0.5 dBFS sine (1.133 V) and the ±1.14 V DC inputs, but missed the ±1.171 V
+that a Cp of 2% gives.
+
+The array is now drawn so that the top-plate wiring runs over the units' own top
+plates. Each column's top plates are joined by a metal 4 line over them, the
+units are placed as vertical pairs of one bit whose bottom plates are joined in
+metal 3 across the row gap (so half the line's crossings lie over the bit's own
+plate), the lines meet in a bar in the gap above the top row with the shield
+opened under it, and one line leaves through the north dummy row. Three recorded
+attempts on the extracted array (``signoff run signoff/sar10_cdac.toml`` on trial
+copies): the column lines alone gave 105.1 fF, the vertical pairs 78.5 fF, and
+the bar moved inside 66.5 fF (62.0 fF to VSS, 4.5 fF to substrate), with the
+weight error's root-sum-square at 0.014 to 0.021 LSB. What is left is mostly the
+crossings of the gaps between pairs over the grounded shield, about 0.15 fF each.
+
+The rest of Cp came from the sampling switch (about 27 fF at 30 um), the
+comparator's pair and its kick-return units (about 21 fF) and the wire estimate
+(10 fF), measured as the top plate's attenuation in an AC run of ``sar10_core``
+with SAMPLE low (a trial deck, extracted array). The switch was ten times wider
+than its on-resistance budget asks, and at 10 um it loads the plate a third as
+much, with Ron of 74 to 90 ohm and an SFDR of 107 dB at ss_cold (99 dB at 30 um,
+because the wide switch loaded the boost more). Taking out the kick-return units
+gained 4 mV of full scale at ff_hot but doubled the untrimmed offset of one
+ff_hot sample (-6.1 to -13.1 mV, ``comparator_trim`` samples 1 and 2), so they
+stay. A smaller input pair (12 instead of 16 um) would gain 1.4 mV at the cost of
+offset, and was not taken. The AC run gives ±1.1717 V at ff_hot with the 10 um
+switch, and it read 3 to 5 mV of full scale below ``adc_dc`` on the old array.
 
 Drivers: a parameter named ln
 -----------------------------
@@ -322,6 +349,20 @@ bench took the bias at the nominal threshold (16 and 31 uV in two runs), so its
 printed noise and the trim bench's differed; both now take it with equal inputs.
 The figure stays an estimate and a stretch row.
 
+That bias was not the comparator's own. The half-on reset switches set the gain
+and added their noise, and the estimate rose with the input difference and in the
+cold, where white noise of the pair falls with kT. The estimate is now taken where
+the pair carries the mean current of its integration in a transient decision,
+with CLK high so that the reset switches are off. Inductors of 1 MH hold DIP,
+DIN, LP and LN at their mean levels of the integration, and the tail at the level
+that gives the pair that current, so the nodes are free at the noise frequencies.
+Holding the tail's gate part-way, the first try, left the reset switches
+conducting 24 uS at ff_hot (6% of the pair's gm), because the same node drives
+both, and holding the tail at its mean level gave a fifth of the current, because
+the current is far from linear in that level. The estimate now reads 0.1 to 0.2 mV
+over the corners and follows kT/gm of the pair, and the datasheet's noise table
+gives its figures from the CI run.
+
 Crossing bench: a print step that caps the time step
 ----------------------------------------------------
 The 1 ms EN-low deck first asked for a 1 ns print step, which capped ngspice's
@@ -406,3 +447,34 @@ leaves the 40 CPU-minutes that the plan keeps for the model, the logic's bench
 and its flow. A converter transient holds 883 MOSFETs and spends about 70% of
 its time evaluating them: about 38 s of one core a conversion at tt, where the
 plan's budget line for the sine (15 minutes for 64 conversions) allows 14 s.
+
+Converter: the solver decided the comparator at ss_cold
+-------------------------------------------------------
+``dc_linearity`` read 1.29 LSB at ss_cold, with the two inputs either side of
+zero (-0.163 and +0.163 V) 145 codes apart where the line gives 143.3. The eight
+codes were 10, 153, 297, 439, 584, 726, 870 and 1014. A run of ``adc_dc`` at
+ss_cold on 312ae76 with the top plates saved (a trial copy of the bench) showed
+that the plates were right and the comparator was not: judged against the ideal
+residue, the seventh decision of -0.163 V went low at +0.31 LSB and that of
++0.163 V high at -0.31 LSB, and other conversions had wrong decisions at 0.07 to
+0.17 LSB. The plates' difference just before each edge agreed with the ideal
+residue within 0.4 LSB, and the DAC settled within 0.0001 LSB by the compare
+instant (``dac_settling`` at ss_cold), so neither settling nor the first
+decision against the later ones was the cause.
+
+The cause was the solver's error tolerance. Four conversions (0.3, -0.163,
++0.163 and 1.14 V, same converter, ss_cold) gave 643, 439, 584 and 1014 at the
+default reltol of 1e-3, with four wrong decisions at up to 0.34 LSB, and 644, 440,
+583 and 1013 with every decision right at reltol = 1e-4, 3e-4 and with Gear
+integration at 1e-3. At -40 C the pair integrates for 3.6 ns and builds a few
+millivolts between the drains before the latch takes over, which is near what
+the default tolerance lets the trapezoidal steps get wrong. The converter
+benches (``adc_dc`` with its search, ``adc_decisions``, ``adc_sine`` and the
+first look) now run at reltol = 3e-4, which took 1.2 times as long as the
+default. Ten conversions of ``adc_dc``'s inputs at ss_cold gave the same codes at
+3e-4 and with Gear: 10, 153, 296, 440, 583, 727, 870 and 1013, an endpoint error of
+0.57 LSB, below the 6/7 LSB that a linear quantizer can read on eight inputs.
+``adc_decisions`` read 0 at ss_cold because none of its five inputs then led to a
+small residue where the error struck. It now converts seven inputs, with
++-0.163 V among them, and judges each decision against the ideal residue.
+

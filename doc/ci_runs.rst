@@ -1,0 +1,171 @@
+CI runs
+=======
+
+Clean-clone runs of ``.ci/run`` with an empty HOME, in the order they were made.
+Runs 1 to 11 ran on the 8-core machine with the sign-off jobs given, and were held
+to the earlier budget of 30 minutes and 170 CPU-minutes. From run 12 the budget is
+the run itself pinned to two cores (``taskset -c 0,1 bash .ci/run``), which must
+finish within 90 minutes. Jobs is the number of sign-off jobs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Beside the clone
+     - Jobs
+     - Whole run
+     - Sign-off
+     - CPU of the sign-off
+   * - 1
+     - be48a1e
+     - ``shared/``
+     - 8
+     - 3,025 s
+     - 3,000 s
+     - not printed (1)
+   * - 2
+     - 5133177
+     - nothing
+     - 8
+     - 2,883 s
+     - 2,861 s
+     - 300 min (298 user, 2 system)
+   * - 3
+     - 7dc5bd7
+     - nothing
+     - 8
+     - 1,596 s
+     - 1,563 s
+     - 183 min (182 user, 2 system)
+   * - 4
+     - 2b58cab
+     - ``shared/``
+     - 5
+     - 1,395 s
+     - 1,373 s
+     - 146 min (145 user, 1 system)
+   * - 5
+     - f2173c5
+     - nothing
+     - 4
+     - 1,739 s
+     - 1,717 s
+     - 152 min (150 user, 1 system)
+   * - 6
+     - ca360f0
+     - nothing
+     - 5
+     - 1,791 s
+     - 1,767 s
+     - 185 min (183 user, 1 system)
+   * - 7
+     - 684c0d8
+     - nothing
+     - 5
+     - 1,717 s
+     - 1,692 s
+     - 162 min (161 user, 2 system)
+   * - 8
+     - d3c4686
+     - nothing
+     - 5
+     - 1,754 s
+     - 1,717 s
+     - 177 min (176 user, 2 system)
+   * - 9
+     - e851459
+     - ``shared/``
+     - 5
+     - 1,379 s
+     - 1,354 s
+     - 141 min (140 user, 1 system)
+   * - 10
+     - ee672a7
+     - nothing
+     - 5
+     - 1,302 s
+     - 1,277 s
+     - 128 min (127 user, 1 system)
+   * - 11
+     - 5a53b60
+     - nothing
+     - 5
+     - 1,579 s
+     - 1,551 s
+     - 156 min (155 user, 1 system)
+
+(1) The first run printed the CPU time from inside a pipeline, where it reads zero. Commit 5133177 changed only that line. A ``make crossings`` run on two cores shared the machine for the whole of run 1 and the first half of run 2, and the last minutes of ``make trim-scan`` on two cores the first five minutes of run 3. Runs 3 to 6 gave the same figures, value for value. Nothing else ran on the machine during runs 4 to 11. Runs 8 to 11 gave the same figures, value for value.
+
+Runs 4 and 6 are the same configuration, five jobs on commits whose benches are identical, yet run 6 took 28% longer and 27% more CPU time: the same work runs at different speeds on this machine from one run to the next. Run 7 clocks the converter benches with every edge listed and keeps all 64 sine conversions (80 were simulated before; design failure notes, "Converter bench: codes after reset"), and its search takes two conversions less. Run 8 adds the guided trim DAC bench (132, 127 and 137 decisions in place of 172, 175 and 199). Each took less than the run before it for the benches it changed (the sine 760 s in run 7 against 819 and 1,013 s in runs 4 and 6, the trim DAC 1,326 s in run 8 against 1,566 s in run 7), but every bench that did not change ran slower in run 8 than in run 7 (``comparator_trim`` 2,383 s against 2,209 s): runs 7 and 8 took 162 and 177 CPU-minutes, against 30 minutes and 170 CPU-minutes. Run 9 ran the benches of run 8 with ``shared/`` beside the clone (only docs changed) in 1,379 s and 141 CPU-minutes, every bench faster than in run 8 (``comparator_delay`` 99 s against 193 s, ``adc_sine`` 756 s against 862 s). Runs 10 and 11 ran them again, with only docs, comments and a test's path changed, in 1,302 and 1,579 s and 128 and 156 CPU-minutes. The budget is met in runs 4, 7, 9, 10 and 11 and missed in runs 6 and 8, and only run 10 leaves the 40 CPU-minutes that the plan keeps for the model, the logic's bench and its flow (42). The item stands in ``signoff/pending``. On 2 cores, where fewer processes share the machine, 128 to 185 CPU-minutes would take about 65 to 95 minutes, within CI's 120. With eight jobs the sine bench's four processes and the search's second process oversubscribe the cores and every process runs slower (run 3); four jobs gave no gain (run 5).
+
+What a run costs: a converter transient holds 883 MOSFETs (the comparator 377 of them, 254 in its trim bank; each driver bank 236; each switch 17) and spends about 70% of its time evaluating them. One conversion takes about 38 s of one core at tt (772 s for the old 20-conversion sine part with three to five other ngspice processes on the machine). A converter process uses about 720 MB, and processes slow each other: the first 4 us of a sine part took 53.7 s alone, 57 to 59 s each with four at once and 65 to 68 s each with eight. A comparator decision at the trim bench's tolerance takes about 1 s.
+
+Bench times of run 8, from the run folders (``make signoff`` prints them), and each bench's share of its CPU time (the budget line a bench takes; run 7 in brackets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+     - Processes
+     - CPU budget
+   * - adc_sine
+     - 1
+     - 862 s (760 s)
+     - 862 s
+     - four side by side
+     - 55 min (48)
+   * - adc_dc (at tt with the search through DOUT beside the DC run)
+     - 3
+     - 1,170 s (1,073 s)
+     - 2,286 s
+     - two at tt (the DC run 565 s)
+     - 45 min (37)
+   * - comparator_trim
+     - 60
+     - 54 s (63 s)
+     - 2,383 s
+     - one
+     - 38 min (35)
+   * - comparator_trim_dac
+     - 3
+     - 453 s (543 s)
+     - 1,326 s
+     - one
+     - 21 min (25)
+   * - adc_decisions
+     - 3
+     - 261 s (227 s)
+     - 709 s
+     - one
+     - 11 min (10)
+   * - comparator_delay
+     - 3
+     - 68 s
+     - 193 s
+     - one
+     - 3.1 min
+   * - switch_startup
+     - 3
+     - 66 s
+     - 190 s
+     - one
+     - 3.0 min
+   * - switch_sfdr
+     - 3
+     - 26 s
+     - 73 s
+     - one
+     - 1.2 min
+   * - sar10_cdac configuration, DRC, LVS, extraction and its fault
+     - 
+     - 
+     - about 30 s
+     - 
+     - 0.5 min
+
+Each share is the run's CPU time in proportion to the time of the bench's processes.
+

@@ -17,9 +17,13 @@ The analog core is a hand-written SPICE netlist on the PDK's devices. The DAC ar
 
 ## Running it
 
-A first look, four DC inputs through the whole converter at tt, each code printed as it is made (about three minutes on one core):
+A first look, four DC inputs through the whole converter at tt, each code printed as it is made (about three minutes on one core). It runs the schematic array of `cells/sar10_cdac.spice`, not the drawn one, so that it needs no layout or extraction:
 
     make first-look
+
+The unit tests of the product code and of the logic through d_cosim (about half a minute):
+
+    make test
 
 The tests as CI runs them (unit tests, the layout, both sign-off configurations and the list of open items):
 
@@ -30,25 +34,28 @@ Longer records, outside CI:
 | Command | What it runs |
 |---|---|
 | `make sine` | the 64-conversion sine record at tt, with its codes |
+| `make sine-corners` | the same record at ss_cold and ff_hot |
 | `make trim-scan` | every one of the 254 adjacent trim steps at the three corners, about an hour on three cores (results in the datasheet) |
 | `make crossings` | the block benches at the crossings of the supply and temperature ranges, the one-pass trim drift and the 1 ms EN-low run |
 | `make layout` | the DAC array into `build/layout/` |
 
-`.ci/run` installs what these use and then calls `make check`.
+`.ci/run` installs make, a C++ compiler and patch from Debian's packages where they are missing, and pytest and NumPy from PyPI, and then calls `make check`. Everything else in the table below must already be on the machine, and `.ci/run` stops with a one-line message when ngspice, Verilator, Magic, Netgen, KLayout or signoff is missing.
 
 ## Prerequisites
 
-| Tool | Used for |
-|---|---|
-| ngspice 45 with XSPICE and d_cosim | every simulation |
-| Verilator 5 | the SAR logic inside ngspice (`ngspice vlnggen`) |
-| Magic 8.3 with the kit's tech files | drawing and extracting the DAC array |
-| Netgen | LVS of the array |
-| KLayout | DRC of the array |
-| Icarus Verilog 13 | the logic's reset test, which is not built yet |
-| SKY130A under `$PDK_ROOT` (`sky130_fd_pr`) | device models and the MIM generator |
-| Python 3.11 with NumPy and pytest | measurement code, command benches and tests (matplotlib for `doc/plots.py`) |
-| `signoff` | the sign-off (see below) |
+| Tool | Used for | Installed by `.ci/run` |
+|---|---|---|
+| GNU make, a C++ compiler (g++ 12), patch | the build, Verilator's model of the logic, the planted faults | yes, from Debian |
+| Python 3.11 with NumPy and pytest | measurement code, command benches and tests | NumPy and pytest, from PyPI |
+| matplotlib | `doc/plots.py` only | no |
+| ngspice 45 with XSPICE and d_cosim | every simulation | no |
+| Verilator 5 | the SAR logic inside ngspice (`ngspice vlnggen`) | no |
+| Magic 8.3 with the kit's tech files | drawing and extracting the DAC array | no |
+| Netgen 1.5 | LVS of the array | no |
+| KLayout 0.30 | DRC of the array | no |
+| Icarus Verilog 13 | the logic's reset test, which is not built yet | no |
+| SKY130A under `$PDK_ROOT` (open_pdks 1.0.493, `sky130_fd_pr` afc63d29) | device models and the MIM generator | no |
+| `signoff` 1.6 | the sign-off (see below) | no |
 
 The sign-off is `signoff`, a tool that the project needs on the machine (it is not part of this repository). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make check` prints at the end.
 
