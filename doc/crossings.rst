@@ -203,7 +203,7 @@ therefore ran the two switch benches at 1.9 V and -40 C on both process corners
 as well. The switch is the schematic and the array is its extraction, as in
 every other crossing run. The figures come from ``signoff sim
 crossings/sar10_crossings.toml switch_startup switch_sfdr --corner NAME`` on
-commit 1fb01bc.
+commit 0233a8c, with the 10 um sampling switch.
 
 .. list-table::
    :header-rows: 1
@@ -214,12 +214,12 @@ commit 1fb01bc.
      - fast_cold_high
    * - switch_stress
      - ≤ 1.95 V
-     - 1.927 V
-     - 1.917 V
+     - 1.928 V
+     - 1.915 V
    * - switch_channel_change_stress
      - ≤ 1.95 V
      - 1.927 V
-     - 1.917 V
+     - 1.914 V
    * - switch_powerdown_track_stress
      - ≤ 1.95 V
      - 1.900 V
@@ -230,17 +230,19 @@ commit 1fb01bc.
      - 1.918 V
 
 Every 1.8 V device stays within the limit at both corners. The largest stress
-is the drain-source voltage of the NMOS in the second SAMPLE buffer stage
-(``xbuf2n``) just after SAMPLE falls, 28 mV above the supply at slow_cold_high
-and 18 mV at fast_cold_high, which leaves 22 mV of margin. In the power-down with SAMPLE
-high the stress is the supply itself. The 5 V devices see up to 2.99 V
-(slow_cold_high) and 2.94 V (fast_cold_high), in the same power-down, on the
-boost capacitor's recharge device (``xchg``).
+is the drain-source voltage of a SAMPLE buffer device (``xbuf2n`` or
+``xbuf3p``) just after SAMPLE changes, 28 mV above the supply at slow_cold_high,
+which leaves 22 mV of margin. In the power-down with SAMPLE high the stress is
+the supply itself. The 5 V devices see up to 3.04 V (slow_cold_high) and
+3.01 V (fast_cold_high), in the same power-down, on the boost capacitor's
+recharge device (``xchg``).
 
-The same runs give an SFDR of 99.90 dB (slow_cold_high) and 96.81 dB
+The same runs give an SFDR of 108.5 dB (slow_cold_high) and 102.6 dB
 (fast_cold_high), and a start-up of one track phase at both corners, with a
-gate drive of 1.749 and 1.705 V at the end of the last track before the
-power-down. Neither row is held at these two corners.
+gate drive of 1.800 and 1.772 V at the end of the last track before the
+power-down. Neither row is held at these two corners. With the 30 um switch
+(commit 1fb01bc) the stress figures were within 3 mV of these, and the SFDR was
+99.9 and 96.8 dB.
 
 One-pass trim
 -------------
