@@ -478,3 +478,25 @@ default. Ten conversions of ``adc_dc``'s inputs at ss_cold gave the same codes a
 small residue where the error struck. It now converts seven inputs, with
 +-0.163 V among them, and judges each decision against the ideal residue.
 
+
+Start-up bench: a figure that the supply ramp set
+-------------------------------------------------
+``switch_startup`` counted clock cycles until the boost capacitor's voltage came
+within 5% of its late value. SAMPLE is low while VDD ramps, so the capacitor
+follows the supply and the figure was the ramp's own (0.43 cycles). With the
+planted bootstrap slip it still read 0.43 cycles at tt while the gate drive at
+the end of track fell from 1.65 V to 0.80 V. The bench now counts track phases
+until the gate drive less the input, at the end of each track phase, stays
+within 5% of its value at the last track before the power-down. The track
+phases see inputs of 0.9, 0 and 1.2 V, and a working bootstrap keeps the drive
+the same at each, so the slip reads 5 track phases at every corner and fails
+the row, while the switch reads 1 (``signoff sim`` of the bench at each corner,
+on a copy with the slip applied and on the design).
+
+DAC settling bench: compose misreads a value
+--------------------------------------------
+The first cut of ``dac_settling`` gathered its three errors with ngspice's
+``compose ... values`` and took the largest with ``vecmax``. Given 0.00017067,
+``compose`` stored 0.00016171, so the largest error printed was not any of the
+three. The bench now finds the largest by comparison, and takes the fast run's
+values from its own plot (``tran1``), since ``$&`` carries only six digits.
