@@ -257,10 +257,13 @@ word is measured once more at 27 C and 1.8 V in the same way, and the bench
 fails if the two thresholds differ by more than 80 uV, because the new process
 would then have drawn another mismatch sample. They agreed within 66 uV.
 
-The table gives the threshold left at 27 C and 1.8 V and the threshold with the
-same word held at each end of the ranges, in mV, from the rerun of ``make
-crossings`` on commit be48a1e (schematic comparator, noise estimate 0.48 to
-0.50 mV).
+The datasheet (Production trim) gives the one-pass residuals of the present
+bench, with the noise estimate taken at the integration bias, over ten samples
+at trim_tt and three at trim_ss and trim_ff. The table below is the earlier run:
+the threshold left at 27 C and 1.8 V and the threshold with the same word held
+at each end of the ranges, in mV, from the rerun of ``make crossings`` on commit
+be48a1e (schematic comparator, noise estimate 0.48 to 0.50 mV at the earlier
+bias).
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,10 @@ Every figure below names the run that made it and says what was simulated. The
 DAC array is drawn, and every converter figure comes from the extracted array
 with the switch, drivers and comparator as schematics and estimated wiring
 outside the array. The block figures are from the schematics. No figure comes
-from the model, which is not built yet.
+from the model, which is not built yet. The converter benches run at a solver
+tolerance of reltol = 3e-4, because the default let the solver decide the
+comparator at ss_cold (design failure notes, "Converter: the solver decided the
+comparator at ss_cold").
 
 Pins
 ----
@@ -79,10 +82,10 @@ six cycles before its first sampling instant, so the first DONE already carries
 a code. In reset and while EN is low the switch is off and its boost capacitor
 is kept charged.
 
-The top-plate parasitic (the drawn array's own 139 fF a side, the switch, the
+The top-plate parasitic (the drawn array's own 66.5 fF a side, the switch, the
 comparator input and the wiring) attenuates every DAC step, so the coded range
-is narrower than ±VREFP: about ±1.157 V at tt and ±1.150 V at ff_hot
-(``full_scale_v`` of ``adc_dc``). An input beyond it reads 0 or 1023.
+is narrower than ±VREFP: «fs_tt» at tt, «fs_ss» at ss_cold and «fs_ff» at
+ff_hot (``full_scale_v`` of ``adc_dc``). An input beyond it reads 0 or 1023.
 
 Rules of use
 ------------
@@ -119,8 +122,135 @@ The benches give the search reads that carry the comparator's input-referred
 noise, with sigma from a ``.noise`` estimate at the corner and draws from the
 run's seed, since the transient itself is noise-free.
 
-Production trims once, at 27 C and 1.8 V. The drift of that word over
-temperature and supply is in ``doc/crossings.rst``.
+Production trims once, at 27 C and 1.8 V, and holds that word over the whole
+range. The specification's row searches the word at each corner, so it does not
+show what one pass leaves at the ends of the range. The ``trim_drift`` bench does:
+it runs the same search at 27 C and 1.8 V on each process corner and then finds
+the threshold with that word held at -40 C and 85 C (and at 1.7 V and 1.9 V).
+The table gives the residual offset in mV over ten samples at tt and three at ss
+and ff (``signoff sim crossings/sar10_crossings.toml trim_drift``, schematic
+comparator, with ``--samples 10`` at trim_tt on commit 5e32be0 and the
+configuration's three samples at trim_ss and trim_ff on f6bf75b, two commits that
+differ only in the time step of the noise estimate's transient).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, sample
+     - Word
+     - Untrimmed
+     - 27 C
+     - -40 C
+     - 85 C
+   * - tt 1
+     - +7
+     - -4.12
+     - -0.16
+     - -0.18
+     - -0.61
+   * - tt 2
+     - -1
+     - +0.75
+     - -0.03
+     - +0.27
+     - -0.23
+   * - tt 3
+     - +14
+     - -8.12
+     - +0.03
+     - -1.26
+     - +0.37
+   * - tt 4
+     - -3
+     - +1.75
+     - -0.10
+     - +0.17
+     - -0.56
+   * - tt 5
+     - -15
+     - +8.62
+     - -0.08
+     - +1.68
+     - -1.06
+   * - tt 6
+     - +2
+     - -1.25
+     - -0.29
+     - -0.43
+     - -0.31
+   * - tt 7
+     - -1
+     - +0.75
+     - -0.11
+     - +0.36
+     - -0.52
+   * - tt 8
+     - -2
+     - +1.25
+     - -0.02
+     - -0.28
+     - +0.06
+   * - tt 9
+     - -4
+     - +2.25
+     - -0.32
+     - +0.20
+     - -0.64
+   * - tt 10
+     - +6
+     - -3.75
+     - -0.16
+     - -0.62
+     - +0.05
+   * - ss 1
+     - +8
+     - -3.75
+     - -0.00
+     - -0.15
+     - -0.30
+   * - ss 2
+     - -1
+     - +0.75
+     - +0.24
+     - +0.56
+     - +0.03
+   * - ss 3
+     - +17
+     - -8.38
+     - -0.14
+     - -1.72
+     - +0.52
+   * - ff 1
+     - +7
+     - -4.75
+     - +0.30
+     - +0.31
+     - -0.52
+   * - ff 2
+     - -1
+     - +0.25
+     - -0.27
+     - +0.00
+     - -0.46
+   * - ff 3
+     - +11
+     - -7.88
+     - -0.33
+     - -1.29
+     - -0.41
+
+Production's figure is therefore the one-pass residual: at most 1.72 mV at
+-40 C and 1.06 mV at 85 C over these 16 dies, against 0.33 mV at 27 C, and two of
+the 16 (untrimmed -8.38 and +8.62 mV) leave more than 1.5 mV in the cold. The
+trim step follows the pair's I/gm, so the step changes with temperature while the
+mismatch it cancels barely does, and the drift grows with the word. A line
+through the cold drift of the 16 dies gives 0.159 mV of drift for each mV of
+untrimmed offset, plus 0.20 mV. Going by that line, a die leaves more than
+1.5 mV at -40 C when its untrimmed offset lies above +8.2 mV or below -10.7 mV.
+With the untrimmed sigma of «sigma_tt» at tt (``comparator_trim``, 20 samples),
+that is about «share_cold» of dies. The per-corner figure of the results table
+below (``trimmed_offset``) searches the word at each corner. A trim whose step
+does not follow I/gm is later work.
 
 Results
 -------
