@@ -129,7 +129,7 @@ it runs the same search at 27 C and 1.8 V on each process corner and then finds
 the threshold with that word held at -40 C and 85 C (and at 1.7 V and 1.9 V).
 The table gives the residual offset in mV over ten samples at tt and three at ss
 and ff (``signoff sim crossings/sar10_crossings.toml trim_drift``, schematic
-comparator, with ``--samples 10`` at trim_tt on commit 5e32be0 and the
+comparator, with ``--samples 10`` at trim_tt on commit 9903a59 and the
 configuration's three samples at trim_ss and trim_ff on f6bf75b, two commits that
 differ only in the time step of the noise estimate's transient).
 

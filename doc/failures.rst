@@ -478,6 +478,13 @@ default. Ten conversions of ``adc_dc``'s inputs at ss_cold gave the same codes a
 small residue where the error struck. It now converts seven inputs, with
 +-0.163 V among them, and judges each decision against the ideal residue.
 
+The same error cost the sine record at ss_cold 4.5 dB: 58.15 dB against 62.61 dB
+for an ideal quantizer at the converter's gain, in the review's run on 312ae76.
+With the converter at reltol = 3e-4 (and the array and switch of this commit
+range) the record gives 61.87 dB against 61.91 dB at ss_cold and 62.62 dB
+against 61.69 dB at ff_hot (``signoff sim signoff/sar10.toml adc_sine`` at each
+corner, the runs of ``make sine-corners``, on 9903a59).
+
 
 Start-up bench: a figure that the supply ramp set
 -------------------------------------------------
