@@ -102,8 +102,12 @@ class Comparator:
     starts = 0
 
     def __init__(self, header, netlist, folder, vdd, vcm, name="comparator_trim", nominal_first=False,
-                 reltol=RELTOL):
+                 reltol=RELTOL, holds=False):
         Comparator.starts += 1
+        self.header = header
+        self.netlist = netlist
+        self.name = name
+        self.holds = holds
         self.folder = Path(folder)
         self.vdd = vdd
         self.vcm = vcm
@@ -166,12 +170,15 @@ class Comparator:
             "XLPN LOADP OUTP 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
             "XLNP LOADN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
             "XLNN LOADN OUTN 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-            "* integrating-node holds for the noise bias, open in transients",
         ]
-        for node in HOLD_NODES:
-            lines += [f"RH{node} xdut.{node} H{node}M {HOLD_OPEN:g}",
-                      f"LH{node} H{node}M H{node} {HOLD_INDUCTANCE:g}",
-                      f"VH{node} H{node} 0 0"]
+        # The holds slow every transient round by about half, so only the noise
+        # estimate's own process carries them
+        if self.holds:
+            lines.append("* integrating-node holds for the noise bias, open until closed")
+            for node in HOLD_NODES:
+                lines += [f"RH{node} xdut.{node} H{node}M {HOLD_OPEN:g}",
+                          f"LH{node} H{node}M H{node} {HOLD_INDUCTANCE:g}",
+                          f"VH{node} H{node} 0 0"]
         lines += [
             "* The differential signal during integration is far below the default error",
             "* tolerance, which then decides by itself (see RELTOL in comparator_trim.py).",
@@ -374,9 +381,24 @@ class Comparator:
         set that current alone: its gate is the reset switches' gate too, and at
         ff_hot the level that gives the current leaves them conducting. An
         integrator of length T passes white noise in a bandwidth of 1/(2T). The
-        figures behind the estimate stay in self.noise_figures.
+        figures behind the estimate stay in self.noise_figures. The estimate runs
+        in a second ngspice process on nominal devices, whose deck carries the
+        holds.
         """
         self.decide([(0, difference)])
+        estimator = Comparator(self.header, self.netlist, self.folder, self.vdd, self.vcm,
+                               name=f"{self.name}_noise", nominal_first=True, reltol=self.reltol, holds=True)
+        try:
+            sigma = estimator.estimate_noise(difference)
+        finally:
+            estimator.close()
+        self.noise_figures = dict(estimator.noise_figures)
+        return sigma
+
+    def estimate_noise(self, difference):
+        """The noise estimate of noise_sigma, in a process whose deck carries the holds."""
+        if not self.holds:
+            raise SimulationError("the noise estimate needs a comparator deck with the holds")
         inputs = [f"alter @vip[pwl] = {pwl([(0.0, self.vcm + difference / 2), (1.0, self.vcm + difference / 2)])}",
                   f"alter @vin[pwl] = {pwl([(0.0, self.vcm - difference / 2), (1.0, self.vcm - difference / 2)])}"]
         clock = [(0.0, 0.0), (START, 0.0), (START + EDGE, self.vdd), (1.0, self.vdd)]
