@@ -169,3 +169,36 @@ Bench times of run 8, from the run folders (``make signoff`` prints them), and e
 
 Each share is the run's CPU time in proportion to the time of the bench's processes.
 
+
+Runs on two cores
+-----------------
+
+The design review ran ``taskset -c 0,1 bash .ci/run`` on a clean clone of
+312ae76, so that ``nproc`` reported 2: 45 minutes and 88 CPU-minutes, and it
+passed. That is the budget's reference, with about 45 minutes of two-core time
+left for the settling bench, the decision time at the trim ends, the second
+grading sigma, the model, the logic's bench and its flow.
+
+Run 13 ran 0233a8c the same way, with an empty HOME and nothing beside the
+clone. For its first 70 minutes other runs shared the other six cores (the sine
+at ss_cold and ff_hot, the one-pass trim and the switch crossings), which slows
+every process through the shared memory. It was stopped after 6,233 s, because
+``adc_sine`` had passed its 40-minute limit by then, so the run would have
+failed: the four parts of the sine and the DC run of ``adc_dc`` shared the two
+cores, and at reltol = 3e-4 a conversion took about one CPU-minute at tt
+against 38 s before. By then ``adc_dc`` had finished at every corner (47
+minutes at tt with the search beside it), ``comparator_trim`` in 35 minutes for
+its 60 runs, and ``comparator_delay``, ``switch_sfdr``, ``switch_startup`` and
+two corners of ``comparator_trim_dac``; ``adc_decisions``, ``dac_settling`` and
+the three faults had not started. Its figures are those of the run below, as far
+as it went, except the comparator's, whose noise estimate then ran in the same
+process.
+
+The work of this commit range costs, on two cores: the converter benches 1.2
+times as long at reltol = 3e-4, two more conversions a corner in
+``adc_decisions``, the settling bench and its fault, the second start-up fault,
+the decision time at three words, and a comparator trim search that ran about
+1.6 times as long with the quiet search and the noise holds in its process. The
+noise estimate now runs in a process of its own, which takes back part of the
+last. The converter benches now may run 100 minutes each. The two-core budget is
+open in ``signoff/pending``.

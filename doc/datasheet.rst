@@ -84,7 +84,7 @@ is kept charged.
 
 The top-plate parasitic (the drawn array's own 66.5 fF a side, the switch, the
 comparator input and the wiring) attenuates every DAC step, so the coded range
-is narrower than ±VREFP: «fs_tt» at tt, «fs_ss» at ss_cold and «fs_ff» at
+is narrower than ±VREFP: ±1.1756 V at tt, ±1.1780 V at ss_cold and ±1.1733 V at
 ff_hot (``full_scale_v`` of ``adc_dc``). An input beyond it reads 0 or 1023.
 
 Rules of use
@@ -247,100 +247,245 @@ mismatch it cancels barely does, and the drift grows with the word. A line
 through the cold drift of the 16 dies gives 0.159 mV of drift for each mV of
 untrimmed offset, plus 0.20 mV. Going by that line, a die leaves more than
 1.5 mV at -40 C when its untrimmed offset lies above +8.2 mV or below -10.7 mV.
-With the untrimmed sigma of «sigma_tt» at tt (``comparator_trim``, 20 samples),
-that is about «share_cold» of dies. The per-corner figure of the results table
+With the untrimmed sigma of 4.07 mV at tt (``comparator_trim``, 20 samples),
+that is about 2.6% of dies. The per-corner figure of the results table
 below (``trimmed_offset``) searches the word at each corner. A trim whose step
 does not follow I/gm is later work.
 
 Results
 -------
 
-Figures from ``make check`` on a clean clone of commit d3c4686, at tt (1.8 V,
-27 C) unless a corner is named (ss_cold is ss, 1.7 V, -40 C, ff_hot is ff,
-1.9 V, 85 C). Converter figures come from the whole converter with the logic
-in the loop, the array extracted and the other blocks as schematics. Block
-figures are from the schematics. The transients carry no device noise.
+Figures from ``make check`` on a clean clone of commit 483dbca (2,748 s on eight cores, run 14 of ``doc/ci_runs.rst``),
+at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C).
+Converter figures come from the whole converter with the logic in the loop, the
+array extracted and the other blocks as schematics. Block figures are from the
+schematics, and the array's own from its extraction. The transients carry no
+device noise. The run names each bench: ``adc_sine``, ``adc_dc``,
+``adc_decisions`` and ``dac_settling`` for the converter, ``comparator_trim``,
+``comparator_trim_dac`` and ``comparator_delay`` for the comparator,
+``switch_sfdr`` and ``switch_startup`` for the switch, and ``cdac_weights`` of
+``signoff/sar10_cdac.toml`` for the array.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 22 34
+   :widths: 40 12 12 12 12
 
-   * - Parameter
-     - Value
-     - Run
-   * - Resolution, rate
-     - 10 bits, 500 kS/s
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - conversion_sndr, 64 conversions, -0.5 dBFS near-Nyquist sine (1)
+     - ≥ 56 dB
+     - 62.22 dB
      -
-   * - SNDR, -0.5 dBFS sine at 242.2 kHz, 64 conversions, noise-free
-     - 62.17 dB (10.0 ENOB)
-     - ``adc_sine``, tt
-   * - Ideal 10-bit quantizer on the same inputs, at the converter's gain
-     - 62.30 dB
-     - ``adc_sine``, tt
-   * - SFDR, same record
-     - 70.4 dB
-     - ``adc_sine``, tt
-   * - Analog supply plus reference power, logic excluded
-     - 9.28 uW (VDD 7.12, VREFP 2.17)
-     - ``adc_sine``, tt
-   * - Endpoint INL, eight DC inputs within ±1.14 V
-     - 0.43 / 1.29 / 0.00 LSB
-     - ``adc_dc``, tt / ss_cold / ff_hot
-   * - Gain error (coded range)
-     - 3.72% (±1.157 V) / 3.21% (±1.163 V) / 4.34% (±1.150 V)
-     - ``adc_dc``, tt / ss_cold / ff_hot
-   * - Offset error
-     - 0 / 0.5 / 0 LSB
-     - ``adc_dc``, tt / ss_cold / ff_hot
-   * - First conversion after reset against the next, DC input
-     - 0 LSB at every corner
-     - ``adc_dc``
-   * - Largest residue of a wrong decision, five DC inputs
-     - no wrong decision in 50 at any corner
-     - ``adc_decisions``
-   * - Top-plate kick at comparisons within 4 LSB of their threshold
-     - 0.25 / 0.43 / 0.16 mV differential
-     - ``adc_decisions``, tt / ss_cold / ff_hot
-   * - Trim search through DOUT, nominal comparator
-     - word 0, 0.023 mV left, 22 conversions in 5 runs
-     - ``adc_dc``, tt
-   * - Comparator offset after trim, 20 samples a corner
-     - worst sample 0.44 / 0.33 / 0.64 mV
-     - ``comparator_trim``, tt / ss_cold / ff_hot
-   * - Comparator offset before trim, sigma of 20 samples
-     - 4.07 / 4.18 / 4.28 mV
-     - ``comparator_trim``, tt / ss_cold / ff_hot
-   * - Largest trim step (words near zero, every carry, the ends)
-     - 0.68 / 0.41 / 0.88 mV, each threshold within 50 uV
-     - ``comparator_trim_dac``, tt / ss_cold / ff_hot
-   * - Smaller one-sided trim range
-     - 60.7 / 37.0 / 81.2 mV
-     - ``comparator_trim_dac``, tt / ss_cold / ff_hot
-   * - Comparator input-referred noise, ``.noise`` estimate at equal inputs
-     - 0.48 / 0.77 / 0.43 mV rms
-     - ``comparator_trim_dac``, tt / ss_cold / ff_hot
-   * - Comparator kick with 100 and 300 ohm holds, peak differential and common mode
-     - -2.08 and -3.47 / 1.92 and -3.68 / 1.96 and -3.01 mV
-     - ``comparator_trim_dac``, tt / ss_cold / ff_hot
-   * - Comparator decision, 0.5 mV overdrive
-     - 3.97 / 5.91 / 2.97 ns
-     - ``comparator_delay``, tt / ss_cold / ff_hot
-   * - Sampling switch SFDR, full-scale sine, loaded by the array
-     - 102.8 / 98.8 / 108.3 dB
-     - ``switch_sfdr``, tt / ss_cold / ff_hot
-   * - Largest stress of a 1.8 V switch device, all sequences and the sine
-     - 1.819 / 1.735 / 1.911 V
-     - ``switch_startup``, ``switch_sfdr``, tt / ss_cold / ff_hot
-   * - Boost start-up from an empty capacitor
-     - 0.44 clock cycles
-     - ``switch_startup``, worst corner
+     -
+   * - ideal 10-bit quantizer on the same inputs, at the converter's gain
+     - reported
+     - 62.89 dB
+     -
+     -
+   * - analog_power, VDD + VREFP + VCM (2)
+     - ≤ 200 uW
+     - 9.06 uW
+     -
+     -
+   * - dc_linearity, eight DC inputs, endpoint fit
+     - ≤ 2 LSB
+     - 0.43
+     - 0.43
+     - 0.43
+   * - DC codes against an ideal quantizer at the converter's gain, largest difference
+     - reported
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+   * - full_scale, coded range (project row)
+     - ≥ 2.342 V
+     - 2.3512 V
+     - 2.3559 V
+     - 2.3465 V
+   * - gain_error
+     - reported
+     - 2.08%
+     - 1.87%
+     - 2.28%
+   * - offset_error
+     - reported
+     - 0.0 LSB
+     - 0.0 LSB
+     - 0.0 LSB
+   * - decision_residue, largest ideal residue of a wrong decision, seven DC inputs (project row)
+     - ≤ 0.1 LSB
+     - 0.00
+     - 0.00
+     - 0.00
+   * - the same judged by the plates before each edge
+     - reported
+     - 0.00
+     - 0.00
+     - 0.00
+   * - dac_settling, error at the compare instant after sampling, C8 and C7 steps (project row)
+     - ≤ 0.25 LSB
+     - 0.0005 LSB
+     - 0.0000 LSB
+     - 0.0010 LSB
+   * - converter_trim_residual, tester's search through DOUT (project row)
+     - ≤ 1.5 mV
+     - 0.0024 mV
+     -
+     -
+   * - trimmed_offset, worst of 20 samples, reads graded at the noise estimate and at a quarter of it (the worse, then each)
+     - ≤ 1.5 mV
+     - 0.50 mV (0.43 / 0.50)
+     - 0.33 mV (0.30 / 0.33)
+     - 0.67 mV (0.63 / 0.67)
+   * - untrimmed_sigma, 20 samples (project row)
+     - ≤ 8 mV
+     - 4.07 mV
+     - 4.18 mV
+     - 4.28 mV
+   * - trim_step, largest adjacent step near zero, at every carry and the ends (project row)
+     - ≤ 1.2 mV
+     - 0.68 mV
+     - 0.41 mV
+     - 0.88 mV
+   * - every one of the 254 steps, ``make trim-scan`` on 7dc5bd7 (outside CI)
+     - ≤ 1.2 mV
+     - 0.64 mV
+     - 0.40 mV
+     - 0.88 mV
+   * - trim_range, smaller one-sided range (project row)
+     - ≥ 32 mV
+     - 60.7 mV
+     - 37.0 mV
+     - 81.2 mV
+   * - comparator noise, ``.noise`` estimate at the integration bias (stretch) (3)
+     - ≤ 0.35 mV
+     - 0.140 mV
+     - 0.098 mV
+     - 0.180 mV
+   * - decision_time, 0.5 mV overdrive, worst of words 0, +127 and -127
+     - ≤ 20 ns
+     - 4.28 ns
+     - 6.45 ns
+     - 3.19 ns
+   * - switch_sfdr, full-scale sine, switch loaded by the array
+     - ≥ 68 dB
+     - 107.0 dB
+     - 107.2 dB
+     - 107.2 dB
+   * - switch_startup, track phases until the gate drive settles
+     - ≤ 2
+     - 1
+     - 1
+     - 1
+   * - switch_stress, power-up, reset, EN, channel change, power-down in hold
+     - ≤ 1.95 V
+     - 1.819 V
+     - 1.734 V
+     - 1.910 V
+   * - switch_channel_change_stress, 0 to 1.2 V during hold
+     - ≤ 1.95 V
+     - 1.817 V
+     - 1.734 V
+     - 1.910 V
+   * - switch_powerdown_track_stress, VDD falls with SAMPLE high
+     - ≤ 1.95 V
+     - 1.800 V
+     - 1.700 V
+     - 1.900 V
+   * - switch_stress_sine, full-scale sine
+     - ≤ 1.95 V
+     - 1.819 V
+     - 1.735 V
+     - 1.912 V
+   * - weight_error_rss, nine systematic bit-weight errors (array configuration)
+     - ≤ 0.085 LSB
+     - 0.0172
+     - 0.0143
+     - 0.0207
+   * - largest bit-weight error (stretch)
+     - ≤ 0.06 LSB
+     - 0.0107
+     - 0.0089
+     - 0.0129
+   * - top plate's own parasitic, to VSS and substrate (reported)
+     - reported
+     - 66.5 fF
+     - 66.5 fF
+     - 66.5 fF
+   * - model_agreement, model_sndr, yield_agreement
+     -
+     -
+     -
+     -
+   * - logic_failures, logic_reset, logic slack and routing
+     -
+     -
+     -
+     -
 
-The comparator's noise estimate is over the plan's 0.35 mV budget at every
-corner. It is taken at an integration bias with the tail current below that of
-a real decision, so it likely reads high. The converter's transients carry no
-noise, so the SNDR above does not include it. Added to the quantization noise,
-0.43 to 0.77 mV rms would bring an ideal record's 61.5 dB to 57.9 to 60.0 dB,
-still over the 56 dB limit.
+(1) Added to the 0.68 mV rms of quantization, the comparator's noise estimate of
+0.10 to 0.18 mV rms would take under 0.3 dB off the noise-free SNDR. (2) Analog
+supply and references, logic excluded. (3) An estimate, see below.
+
+The sine record at the other corners runs outside CI (``make sine-corners``,
+the runs of ``signoff sim signoff/sar10.toml adc_sine`` at ss_cold and ff_hot on
+9903a59): 61.87 dB against 61.91 dB for an ideal quantizer at the converter's
+gain at ss_cold, and 62.62 dB against 61.69 dB at ff_hot.
+
+Comparator noise
+~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so the comparator's input-referred noise
+is an estimate from ``.noise``, taken where the input pair carries the mean
+current of its integration in a transient decision, with the reset switches off
+and the integrating nodes held at their mean levels by inductors. White noise
+integrated over the time T until DIP reaches a third of the supply passes a
+bandwidth of 1/(2T). The table gives the figures of ``comparator_trim_dac`` in
+the run above, on the nominal comparator. The excess noise factor is the density
+squared times the gm of one device over 8kT, which for the thermal noise of the
+pair alone lies near 2/3 in strong inversion. It stays within 0.68 to 0.90 while
+the temperature, the current and gm change across the corners, so the estimate
+follows kT/gm as thermal noise must.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pair current
+     - gm a device
+     - Density
+     - Integration time
+     - Sigma
+     - Excess factor
+   * - tt (27 C)
+     - 49.5 uA
+     - 271 uS
+     - 9.93 nV/rtHz
+     - 2.51 ns
+     - 0.140 mV
+     - 0.81
+   * - ss_cold (-40 C)
+     - 34.7 uA
+     - 253 uS
+     - 8.35 nV/rtHz
+     - 3.61 ns
+     - 0.098 mV
+     - 0.68
+   * - ff_hot (85 C)
+     - 67.0 uA
+     - 292 uS
+     - 11.07 nV/rtHz
+     - 1.88 ns
+     - 0.180 mV
+     - 0.90
+
+The trim search grades its reads with this sigma and with a quarter of it, and
+``trimmed_offset`` holds the worse residual: a quieter comparator reads all high
+or all low on both neighbours of its threshold and may keep the worse word, which
+the trim step bounds.
 
 The untrimmed offset is set by the low-Vt input pair, 16/0.5 um, whose gate
 capacitance counts in the top-plate parasitic. The trim step follows the pair's
@@ -375,7 +520,7 @@ comparator (schematic) at each corner, each threshold within 50 uV, on commit
 No step is above 1.2 mV and none falls. At tt and ss_cold the largest step lies
 between words that the CI bench does not measure. The CI bench takes each
 threshold within 50 uV, so its steps are within 0.1 mV: its 0.68, 0.41 and 0.88
-mV in the clean-clone run of d3c4686 lie within that of the scan's 0.641, 0.397
+mV in the clean-clone run of 483dbca lie within that of the scan's 0.641, 0.397
 and 0.875 mV.
 
 Layout
@@ -391,27 +536,29 @@ one metal 1 track a bit in each column that holds it, under grounded metal 2.
    :header-rows: 1
    :widths: 50 50
 
-   * - Figure (extracted, ``signoff run signoff/sar10_cdac.toml``)
+   * - Figure (extracted, ``signoff run signoff/sar10_cdac.toml`` in the run above)
      - Value
    * - Area, one side with dummy ring and buses
-     - 12,313 um2 (168.9 x 72.9 um)
+     - 12,229 um2
    * - Wiring capacitance of every net
-     - 2,927 fF
+     - 2,679 fF
    * - Array capacitance, one side
-     - 5.07 / 6.09 / 4.19 pF at tt / ss_cold / ff_hot
-   * - Top plate to VSS, and to substrate
-     - 119.7 fF, and 19.5 fF
+     - 5.13 / 6.15 / 4.24 pF at tt / ss_cold / ff_hot
+   * - Top plate's own parasitic, to VSS and to substrate
+     - 66.5 fF (62.0 fF to VSS, 4.5 fF to substrate) at every corner
    * - Root-sum-square of the nine systematic bit-weight errors
-     - 0.0094 / 0.0077 / 0.0111 LSB (limit 0.085)
-   * - Largest bit-weight error (C8)
-     - 0.0078 / 0.0063 / 0.0091 LSB (budget 0.06)
+     - 0.0172 / 0.0143 / 0.0207 LSB (limit 0.085)
+   * - Largest bit-weight error
+     - 0.0107 / 0.0089 / 0.0129 LSB (C0) (budget 0.06)
    * - DRC (KLayout deck and Magic full rules), LVS
      - clean, match
 
-The top plate's own parasitic is 139 fF a side, over the plan's 2% of Ctot for
-the array, the switch, the comparator and the wiring together. That is what
-narrows the coded range to about ±1.15 V (design failure notes, "Array:
-top-plate parasitic above its budget").
+The top-plate wiring runs over the units' own top plates: each column's top
+plates are joined by a metal 4 line over them, the units sit as vertical pairs
+of one bit with their bottom plates joined across the row gap, and the column
+lines meet in a bar in the gap above the top row. The top plate's own parasitic
+is 66.5 fF a side, down from 139 fF in the first drawn array (design failure
+notes, "Array: top-plate parasitic above its budget").
 
 The picture is generated by ``doc/layout_picture.py`` from the layout that
 ``make layout`` writes.
@@ -423,7 +570,7 @@ Plots
 
 The spectrum and the DC transfer are generated by ``doc/plots.py`` from the
 records of the run named above (``python3 doc/plots.py build/signoff/sar10 "make
-check on a clean clone of be48a1e, extracted array"``).
+check on a clean clone of 483dbca, extracted array"``).
 
 .. image:: sine_spectrum.png
 

@@ -201,7 +201,10 @@ stands in ``signoff/pending`` until it has one.
        simulated (80 before) and the guided trim DAC bench, the runs of 684c0d8
        and d3c4686 took 29 minutes each and 162 and 177 CPU-minutes, and the
        runs of e851459, ee672a7 and 5a53b60 (the benches of d3c4686) 23, 22
-       and 26 minutes and 141, 128 and 156 CPU-minutes. The item stands in
+       and 26 minutes and 141, 128 and 156 CPU-minutes. The budget is now a
+       clean-clone run pinned to two cores within 90 minutes. The run of
+       0233a8c so was stopped after 104 minutes, with the sine past its
+       40-minute limit (``doc/ci_runs.rst``). The item stands in
        ``signoff/pending``.
    * - R18
      - The first command ran 24 minutes and printed nothing until the end, and

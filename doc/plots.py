@@ -52,7 +52,7 @@ def dc_transfer(run, label):
     plt.figure(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
         log = record_file(run / "spec" / "adc_dc" / corner / "command.log")
-        codes = [int(value) for value in re.findall(r"^dc_code_\w+ = (\d+)$", log.read_text(), re.M)]
+        codes = [int(value) for value in re.findall(r"^dc_code_[mp]\d+mv = (\d+)$", log.read_text(), re.M)]
         if len(codes) != inputs.size:
             raise SystemExit(f"{log}: {len(codes)} DC codes, {inputs.size} expected")
         linearity = measure.endpoint_linearity(inputs, codes)
