@@ -173,9 +173,9 @@ Each share is the run's CPU time in proportion to the time of the bench's proces
 Runs on two cores
 -----------------
 
-The design review ran ``taskset -c 0,1 bash .ci/run`` on a clean clone of
-312ae76, so that ``nproc`` reported 2: 45 minutes and 88 CPU-minutes, and it
-passed. That is the budget's reference, with about 45 minutes of two-core time
+In run 12 the design review ran ``taskset -c 0,1 bash .ci/run`` on a clean
+clone of 312ae76, so that ``nproc`` reported 2: 45 minutes and 88 CPU-minutes,
+and it passed. That is the budget's reference, with about 45 minutes of two-core time
 left for the settling bench, the decision time at the trim ends, the second
 grading sigma, the model, the logic's bench and its flow.
 
@@ -202,3 +202,61 @@ the decision time at three words, and a comparator trim search that ran about
 noise estimate now runs in a process of its own, which takes back part of the
 last. The converter benches now may run 100 minutes each. The two-core budget is
 open in ``signoff/pending``.
+
+Run 14 ran 483dbca on all eight cores with five sign-off jobs, an empty HOME and
+nothing beside the clone, with no other run on the machine. It passed in 2,748 s
+(the sign-off 2,699 s), with 229 CPU-minutes in the sign-off runs. Bench times,
+from the run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - adc_dc
+     - 3
+     - 1,835 s
+     - 3,487 s
+   * - comparator_trim
+     - 60
+     - 67 s
+     - 2,745 s
+   * - adc_sine (four processes)
+     - 1
+     - 1,277 s
+     - 1,277 s
+   * - comparator_trim_dac
+     - 3
+     - 411 s
+     - 1,192 s
+   * - adc_decisions
+     - 3
+     - 400 s
+     - 1,170 s
+   * - comparator_delay
+     - 3
+     - 199 s
+     - 565 s
+   * - dac_settling
+     - 3
+     - 108 s
+     - 304 s
+   * - switch_startup
+     - 3
+     - 68 s
+     - 193 s
+   * - switch_sfdr
+     - 3
+     - 25 s
+     - 66 s
+   * - the converter's three planted faults
+     -
+     -
+     - 304 s
+
+At 229 CPU-minutes the run would take about two hours on two cores, past both
+the budget and CI's limit, so the two-core budget needs the converter benches
+made cheaper, not the limits raised.
+
