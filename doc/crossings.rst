@@ -186,8 +186,10 @@ the fast process and the heat raise the pair's I/gm, and the range is smallest
 at slow_cold (37.0 mV). The bench also prints the comparator's noise estimate,
 which came out at 0.78 mV (slow_cold), 0.52 mV (fast_hot_low), 0.84 mV
 (ss_low_passives) and 0.42 mV (ff_high_passives), over the 0.35 mV budget
-everywhere, as at the sign-off corners. The same estimate grades the reads of
-the trim search below.
+everywhere. That was the earlier estimate, taken with the reset switches half on;
+at its present bias (the pair at its integration current, reset switches off) it
+reads 0.10 to 0.18 mV at the sign-off corners (datasheet, Comparator noise), and
+these crossings have not been rerun with it.
 
 The array has no supply, so only the capacitor corner reaches it. Its weights
 at ss_low_passives and ff_high_passives are the ones the array configuration

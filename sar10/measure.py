@@ -225,14 +225,19 @@ def ideal_codes(volts):
     return np.clip(np.floor(values / LSB_V + CODES / 2), 0, CODES - 1).astype(int)
 
 
-def endpoint_linearity(inputs_v, codes):
-    """Error of DC codes from the line through the two end points."""
+def _dc_points(inputs_v, codes):
     volts = _vector(inputs_v, 3, "DC inputs")
     values = _codes(codes, 3, "DC codes").astype(float)
     if volts.size != values.size:
         raise ValueError("DC inputs and codes differ in length")
     if np.unique(volts).size != volts.size:
         raise ValueError("DC inputs: an input is repeated")
+    return volts, values
+
+
+def endpoint_linearity(inputs_v, codes):
+    """Error of DC codes from the line through the two end points."""
+    volts, values = _dc_points(inputs_v, codes)
     if np.any((values == 0) | (values == CODES - 1)):
         raise ValueError("DC codes: a code at 0 or 1023 may be clipped and cannot be fitted")
 
@@ -290,12 +295,7 @@ def fitted_quantizer(inputs_v, codes):
     the middle of each code, so one faulty input does not move it. Returns the ideal
     codes and the line's slope (codes a volt) and intercept (code at zero input).
     """
-    volts = _vector(inputs_v, 3, "DC inputs")
-    values = _codes(codes, 3, "DC codes").astype(float)
-    if volts.size != values.size:
-        raise ValueError("DC inputs and codes differ in length")
-    if np.unique(volts).size != volts.size:
-        raise ValueError("DC inputs: an input is repeated")
+    volts, values = _dc_points(inputs_v, codes)
     first, second = np.triu_indices(volts.size, 1)
     slope = float(np.median((values[second] - values[first]) / (volts[second] - volts[first])))
     intercept = float(np.median(values + 0.5 - slope * volts))
