@@ -260,8 +260,8 @@ at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C).
 Converter figures come from the whole converter with the logic in the loop, the
 array extracted and the other blocks as schematics. Block figures are from the
 schematics, and the array's own from its extraction. The transients carry no
-device noise. The run names each bench: ``adc_sine``, ``adc_dc``,
-``adc_decisions`` and ``dac_settling`` for the converter, ``comparator_trim``,
+device noise. The run names each bench: ``adc_sine``, ``adc_dc`` and
+``dac_settling`` for the converter, ``comparator_trim``,
 ``comparator_trim_dac`` and ``comparator_delay`` for the comparator,
 ``switch_sfdr`` and ``switch_startup`` for the switch, and ``cdac_weights`` of
 ``signoff/sar10_cdac.toml`` for the array.

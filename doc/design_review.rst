@@ -138,9 +138,9 @@ stands in ``signoff/pending`` until it has one.
        its VSS nfet, within 0.93 to 1.28 times over the corners, so both arrays
        hold alike.
      - ``comparator_trim_dac`` prints the differential and common-mode kick
-       with 100 and 300 ohm holds. ``adc_decisions`` converts five DC inputs at
-       every corner and the project's row ``decision_residue`` holds the
-       largest residue of a wrong decision to 0.1 LSB. ``adc_sine`` prints the
+       with 100 and 300 ohm holds. The DC run of ``adc_dc`` saves the top
+       plates at every corner, and the project's row ``decision_residue``
+       holds the largest residue of a wrong decision to 0.1 LSB. ``adc_sine`` prints the
        ideal quantizer's SNDR on the same inputs.
    * - R13
      - The trim step reached 3.15 mV at ff_hot and the range at ss_cold was
@@ -232,8 +232,9 @@ stands in ``signoff/pending`` until it has one.
      - The converter benches ran at the default solver tolerance, which decided
        the comparator at ss_cold (design failure notes, "Converter: the solver
        decided the comparator at ss_cold"). They now run at reltol = 3e-4.
-     - ``adc_decisions`` judges every decision against the ideal residue over
-       seven inputs, two of them next to zero, held by ``decision_residue``.
+     - ``adc_dc`` judges every decision of its DC run against the ideal
+       residue, over twelve conversions with two inputs next to zero, held by
+       ``decision_residue``.
        ``dac_settling`` holds the error at the compare instant after the sampling
        edge and the C8 and C7 steps to 0.25 LSB. ``adc_dc`` prints each code
        beside an ideal quantizer's. ``make sine-corners`` runs the sine at

@@ -1,4 +1,4 @@
-"""Command bench adc_dc: the comparator's trim word at the corner, eight DC inputs, and at tt the search through DOUT."""
+"""Command bench adc_dc: the comparator's trim word at the corner, DC inputs and their decisions, and at tt the search through DOUT."""
 import os
 import subprocess
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sar10 import adc_trim, comparator_trim, measure, trim
+from sar10 import adc_trim, comparator_trim, decisions, measure, trim
 from sar10.waveform import done_codes, read_columns
 
 ROOT = Path.cwd()
@@ -16,12 +16,17 @@ DONE_AFTER_SAMPLE_NS = 1250
 INPUT_STEP_AFTER_SAMPLE_NS = 100
 
 DC_INPUTS_V = np.linspace(-1.14, 1.14, 8)
+# One input on each side of zero within an LSB, for the MSB transition's decisions
+NEAR_ZERO_V = (-0.0013, 0.0006)
 RESET_CHECK_INPUT_V = 0.3
 NOMINAL_SEED = 1
 
 # Production trims at 27 C and 1.8 V, and the search through the converter takes
 # about 25 conversions, so it runs at tt alone
 CONVERTER_SEARCH_CORNERS = ("tt",)
+
+# Comparator clock, its output and the top plates, at every time point
+PLATES = "v(comp_clk) v(outp) v(xcore.topp) v(xcore.topn)"
 
 DECK = """* SAR10 converter at DC, {name}
 .include {header}
@@ -63,11 +68,11 @@ xlogic clk rst_n en outp outn sample comp_clk
 * decision agrees with a run at 1e-4 (design failure notes).
 .options klu bypass=1 reltol=3e-4
 .tran 5n {stop}n 0 50n
-.save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+.save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0){plates_save}
 .control
 set num_threads=1
 run
-linearize v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+{plates_write}linearize v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 wrdata {name}.txt v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .endc
 .end
@@ -90,8 +95,9 @@ def comparator_word():
 class Converter:
     """Runs the transistor converter in ngspice and returns its codes."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, plates=False):
         self.folder = Path(folder)
+        self.plates = plates
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         logic = (ROOT / "benches" / "sar10_logic.spice").read_text()
@@ -115,6 +121,8 @@ class Converter:
             name=name, header=self.header, netlist=self.netlist, root=ROOT, logic=self.logic,
             positive=self._pwl(inputs_v, +0.5), negative=self._pwl(inputs_v, -0.5),
             trim=self._trim(words), stop=stop,
+            plates_save=f" {PLATES}" if self.plates else "",
+            plates_write=f"wrdata {name}_plates.txt {PLATES}\n" if self.plates else "",
         )
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
@@ -139,6 +147,11 @@ class Converter:
         if codes.size != count or np.max(np.abs(edges - expected)) > 20e-9:
             raise SystemExit(f"{name}: {codes.size} DONE pulses at unexpected times, {count} expected")
         return codes
+
+    def decisions(self, started, inputs_v):
+        """Figures of every decision of a finished run that saved the plates."""
+        time, vectors = read_columns(self.folder / f"{started[0]}_plates.txt", 4)
+        return decisions.judge(inputs_v, time, *vectors)
 
     @staticmethod
     def _steps(values):
@@ -174,10 +187,11 @@ def main():
     print(f"trim_word = {outcome.word}")
     print(f"comparator_residual_mv = {outcome.residual * 1e3:.4f}")
 
-    # First conversion after reset, then eight DC inputs. At tt the search through
-    # DOUT runs beside this run, in a second ngspice process with its own folder.
-    converter = Converter(folder)
-    inputs = [RESET_CHECK_INPUT_V, RESET_CHECK_INPUT_V] + list(DC_INPUTS_V)
+    # First conversion after reset, eight DC inputs and two next to zero. At tt the
+    # search through DOUT runs beside this run, in a second ngspice process with its
+    # own folder.
+    converter = Converter(folder, plates=True)
+    inputs = [RESET_CHECK_INPUT_V, RESET_CHECK_INPUT_V] + list(DC_INPUTS_V) + list(NEAR_ZERO_V)
     started = converter.start(inputs, outcome.word)
     found = searcher = None
     try:
@@ -189,20 +203,27 @@ def main():
         codes = converter.finish(started)
 
     print(f"first_conversion_diff_lsb = {int(codes[0]) - int(codes[1])}")
-    linearity = measure.endpoint_linearity(DC_INPUTS_V, codes[2:])
-    ideal, slope, intercept = measure.fitted_quantizer(DC_INPUTS_V, codes[2:])
-    for volts, code, expected in zip(DC_INPUTS_V, codes[2:], ideal):
+    dc_codes = codes[2:2 + len(DC_INPUTS_V)]
+    linearity = measure.endpoint_linearity(DC_INPUTS_V, dc_codes)
+    ideal, slope, intercept = measure.fitted_quantizer(DC_INPUTS_V, dc_codes)
+    for volts, code, expected in zip(DC_INPUTS_V, dc_codes, ideal):
         name = f"{'m' if volts < 0 else 'p'}{abs(volts) * 1000:04.0f}mv"
         print(f"dc_code_{name} = {code}")
         print(f"dc_ideal_code_{name} = {expected}")
         print(f"dc_code_diff_{name} = {int(code) - int(expected)}")
-    print(f"ideal_code_diff_max = {int(np.max(np.abs(codes[2:] - ideal)))}")
+    print(f"ideal_code_diff_max = {int(np.max(np.abs(dc_codes - ideal)))}")
     print(f"ideal_gain_pct = {(slope * measure.LSB_V - 1) * 100:.3f}")
     print(f"ideal_zero_code = {intercept:.3f}")
     print(f"inl_max_lsb = {linearity.inl_max_lsb:.3f}")
     print(f"gain_error_pct = {linearity.gain_error_pct:.3f}")
     print(f"offset_error_lsb = {linearity.offset_error_lsb:.3f}")
     print(f"full_scale_v = {linearity.full_scale_v:.4f}")
+
+    # Every decision of the run against its ideal residue
+    for volts, code in zip(NEAR_ZERO_V, codes[2 + len(DC_INPUTS_V):]):
+        print(f"near_zero_code_{'m' if volts < 0 else 'p'}{abs(volts) * 1e6:04.0f}uv = {code}")
+    for name, value in converter.decisions(started, inputs).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
     # The tester's search end to end, reading DOUT
     if found is not None:

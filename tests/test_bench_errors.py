@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["adc_sine", "adc_decisions", "adc_dc", "comparator_trim", "comparator_trim_dac",
+BENCHES = ["adc_sine", "adc_dc", "comparator_trim", "comparator_trim_dac",
            "cdac_weights", "switch_sfdr", "stress", "trim_drift"]
 
 
@@ -38,8 +38,7 @@ def test_first_look_without_the_kit_stops_with_one_line(tmp_path):
     assert "kit" in result.stderr
 
 
-@pytest.mark.parametrize("bench, name", [("adc_decisions", "adc_decisions.txt"),
-                                         ("cdac_weights", "cdac_weights.txt"),
+@pytest.mark.parametrize("bench, name", [("cdac_weights", "cdac_weights.txt"),
                                          ("switch_sfdr", "switch_sfdr.dat")])
 @pytest.mark.parametrize("empty", [False, True])
 def test_post_script_on_a_missing_or_empty_file_stops_with_one_line(tmp_path, bench, name, empty):

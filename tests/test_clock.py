@@ -27,5 +27,5 @@ def test_every_edge_is_a_point_of_the_wave():
 def test_the_clock_outlasts_the_longest_fixed_bench():
     benches = clock.PATH.parent
     stops = [re.search(r"^\.tran 5n (\d+(?:\.\d+)?)u", (benches / f"{name}.sp").read_text(), re.MULTILINE)
-             for name in ("adc_sine", "adc_decisions")]
+             for name in ("adc_sine",)]
     assert all(stop and float(stop.group(1)) * 1000 < clock.LENGTH_NS for stop in stops)

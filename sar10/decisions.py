@@ -1,16 +1,9 @@
-"""Post script of adc_decisions: each decision against the sign of its ideal residue, and the kick."""
-import sys
-
+"""Each decision of a converter record against the sign of its ideal residue, and the kick."""
 import numpy as np
 
 from sar10 import measure
-from sar10.waveform import read_columns, run_folder
 
-# Differential DC inputs of benches/adc_decisions.sp, in the order converted
-INPUTS_V = (-1.13, -0.1629, -0.0013, 0.0006, 0.1629, 0.57, 1.13)
-CONVERSIONS = len(INPUTS_V)
 BITS = 10
-DECISIONS = CONVERSIONS * BITS
 VREFP_V = 1.2
 
 # Differential top-plate step of C8 down to C0 before attenuation
@@ -81,47 +74,36 @@ def ideal_residues(inputs_v, decided, settled_end):
     return residues, (offset, attenuation)
 
 
-def main():
-    time, (clock, outp, top_p, top_n) = read_columns(run_folder() / "adc_decisions.txt", 4)
+def judge(inputs_v, time, clock, outp, top_p, top_n):
+    """Figures of every decision in a record of one conversion an input, in print order."""
+    inputs_v = np.asarray(inputs_v, dtype=float)
     rows = decisions(time, clock, outp, top_p, top_n)
-    if len(rows) != DECISIONS:
-        raise ValueError(f"{len(rows)} comparisons, {DECISIONS} expected")
+    if len(rows) != inputs_v.size * BITS:
+        raise ValueError(f"{len(rows)} comparisons, {inputs_v.size * BITS} expected")
     residue, kick, decision = rows.T
-    decided = (decision > 0.5).reshape(CONVERSIONS, BITS)
+    decided = (decision > 0.5).reshape(inputs_v.size, BITS)
     ideal, (offset, attenuation) = ideal_residues(
-        INPUTS_V, decided, residue.reshape(CONVERSIONS, BITS)[:, -1])
+        inputs_v, decided, residue.reshape(inputs_v.size, BITS)[:, -1])
     ideal = ideal.ravel()
     lsb = attenuation * measure.LSB_V
 
-    # Judged on the ideal residue. The plates' difference before the edge is printed
+    # Judged on the ideal residue. The plates' difference before the edge is given
     # beside it, but an unsettled step moves it too.
     wrong = (ideal > 0) != (decision > 0.5)
-    worst = np.max(np.abs(ideal[wrong]), initial=0.0) / lsb
     plate_wrong = (residue > 0) != (decision > 0.5)
-    plate_worst = np.max(np.abs(residue[plate_wrong]), initial=0.0) / lsb
-    plate_error = np.max(np.abs(residue - ideal)) / lsb
-
-    print(f"decisions = {len(rows)}")
-    for volts, row in zip(INPUTS_V, decided):
-        name = f"{'m' if volts < 0 else 'p'}{abs(volts) * 1000:06.1f}mv".replace(".", "p")
-        print(f"code_{name} = {int(''.join('1' if bit else '0' for bit in row), 2)}")
-    print(f"fit_offset_mv = {offset * 1e3:.4f}")
-    print(f"fit_attenuation = {attenuation:.5f}")
-    print(f"wrong_decisions = {int(np.count_nonzero(wrong))}")
-    print(f"wrong_residue_max_lsb = {worst:.4f}")
-    print(f"wrong_plate_decisions = {int(np.count_nonzero(plate_wrong))}")
-    print(f"wrong_plate_residue_max_lsb = {plate_worst:.4f}")
-    print(f"plate_minus_ideal_max_lsb = {plate_error:.4f}")
     small = np.abs(residue) < SMALL_RESIDUE_LSB * measure.LSB_V
     if not small.any():
         raise ValueError(f"no comparison within {SMALL_RESIDUE_LSB} LSB of its threshold")
-    print(f"kick_diff_max_mv = {np.max(np.abs(kick)) * 1e3:.4f}")
-    print(f"kick_small_residue_max_mv = {np.max(np.abs(kick[small])) * 1e3:.4f}")
-    print(f"small_residue_decisions = {int(np.count_nonzero(small))}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, OSError) as error:
-        sys.exit(f"adc_decisions: {error}")
+    return {
+        "decisions": len(rows),
+        "fit_offset_mv": offset * 1e3,
+        "fit_attenuation": attenuation,
+        "wrong_decisions": int(np.count_nonzero(wrong)),
+        "wrong_residue_max_lsb": np.max(np.abs(ideal[wrong]), initial=0.0) / lsb,
+        "wrong_plate_decisions": int(np.count_nonzero(plate_wrong)),
+        "wrong_plate_residue_max_lsb": np.max(np.abs(residue[plate_wrong]), initial=0.0) / lsb,
+        "plate_minus_ideal_max_lsb": np.max(np.abs(residue - ideal)) / lsb,
+        "kick_diff_max_mv": np.max(np.abs(kick)) * 1e3,
+        "kick_small_residue_max_mv": np.max(np.abs(kick[small])) * 1e3,
+        "small_residue_decisions": int(np.count_nonzero(small)),
+    }

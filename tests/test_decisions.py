@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sar10 import adc_decisions, measure
+from sar10 import decisions, measure
 
 PERIOD = 125e-9
 
@@ -27,7 +27,7 @@ def test_right_and_wrong_decisions_are_told_apart():
     lsb = measure.LSB_V
     time, clock, outp, top_p, top_n = record(
         [0.3 * lsb, -0.05 * lsb, 0.08 * lsb, -2 * lsb], [1, 1, 0, 0], [1e-3, -2e-3, 0.5e-3, 0.0])
-    rows = adc_decisions.decisions(time, clock, outp, top_p, top_n)
+    rows = decisions.decisions(time, clock, outp, top_p, top_n)
     residue, kick, decision = rows.T
     assert np.allclose(residue / lsb, [0.3, -0.05, 0.08, -2], atol=1e-6)
     assert np.allclose(kick * 1e3, [1.0, -2.0, 0.5, 0.0], atol=1e-6)
@@ -40,28 +40,28 @@ def test_right_and_wrong_decisions_are_told_apart():
 def test_largest_kick_is_found_either_way(order):
     kicks = [0.2e-3, -3e-3, 1e-3][::order]
     time, clock, outp, top_p, top_n = record([1e-3] * 3, [1] * 3, kicks)
-    rows = adc_decisions.decisions(time, clock, outp, top_p, top_n)
+    rows = decisions.decisions(time, clock, outp, top_p, top_n)
     assert np.max(np.abs(rows[:, 1])) == pytest.approx(3e-3)
 
 
 def test_a_clock_that_never_toggles_fails():
     time, clock, outp, top_p, top_n = record([1e-3], [1], [0.0])
     with pytest.raises(ValueError, match="never toggled"):
-        adc_decisions.decisions(time, clock * 0, outp, top_p, top_n)
+        decisions.decisions(time, clock * 0, outp, top_p, top_n)
 
 
 def test_a_record_cut_before_the_decision_fails():
     time, clock, outp, top_p, top_n = record([1e-3, 1e-3], [1, 1], [0.0, 0.0])
     keep = time < PERIOD + 62.5e-9 + 20e-9
     with pytest.raises(ValueError, match="ends before"):
-        adc_decisions.decisions(time[keep], clock[keep], outp[keep], top_p[keep], top_n[keep])
+        decisions.decisions(time[keep], clock[keep], outp[keep], top_p[keep], top_n[keep])
 
 
 def ideal_conversion(volts, attenuation, offset=0.0, flipped=None):
     """Decisions and settled end residue of an ideal converter, one decision flipped if asked."""
     residue = volts + offset
     decided = []
-    for index, step in enumerate(list(adc_decisions.STEPS_V) + [0.0]):
+    for index, step in enumerate(list(decisions.STEPS_V) + [0.0]):
         decision = (residue > 0) != (index == flipped)
         decided.append(decision)
         residue -= attenuation * step * (1 if decision else -1)
@@ -73,7 +73,7 @@ def test_ideal_residues_recover_the_attenuation_and_each_residue():
     conversions = [ideal_conversion(volts, 0.97, 0.3e-3) for volts in inputs]
     decided = [row for row, _ in conversions]
     ends = [end for _, end in conversions]
-    residues, (offset, attenuation) = adc_decisions.ideal_residues(inputs, decided, ends)
+    residues, (offset, attenuation) = decisions.ideal_residues(inputs, decided, ends)
     assert attenuation == pytest.approx(0.97, abs=1e-9)
     assert offset == pytest.approx(0.3e-3, abs=1e-12)
     assert residues[:, 0] == pytest.approx(np.array(inputs) + 0.3e-3)
@@ -89,7 +89,7 @@ def test_an_unsettled_plate_is_not_taken_for_the_residue():
                    for volts in inputs]
     decided = np.array([row for row, _ in conversions])
     ends = [end for _, end in conversions]
-    residues, _ = adc_decisions.ideal_residues(inputs, decided, ends)
+    residues, _ = decisions.ideal_residues(inputs, decided, ends)
     wrong = (residues > 0) != decided
     assert np.argwhere(wrong).tolist() == [[3, 1]]
     assert residues[3, 1] == pytest.approx(0.5851 - 0.97 * 0.6, abs=1e-6)
@@ -99,7 +99,7 @@ def test_an_unsettled_plate_is_not_taken_for_the_residue():
 def test_ideal_residues_in_either_order(order):
     inputs = [-1.1, -0.002, 0.0007, 0.41, 1.12][::order]
     conversions = [ideal_conversion(volts, 0.96) for volts in inputs]
-    residues, (_, attenuation) = adc_decisions.ideal_residues(
+    residues, (_, attenuation) = decisions.ideal_residues(
         inputs, [row for row, _ in conversions], [end for _, end in conversions])
     assert attenuation == pytest.approx(0.96, abs=1e-9)
     assert residues[:, 0] == pytest.approx(inputs)
@@ -110,8 +110,46 @@ def test_ideal_residues_refuse_mismatched_or_too_few_records():
     decided = [row for row, _ in conversions]
     ends = [end for _, end in conversions]
     with pytest.raises(ValueError, match="do not match"):
-        adc_decisions.ideal_residues([-0.5, 0.2], decided, ends)
+        decisions.ideal_residues([-0.5, 0.2], decided, ends)
     with pytest.raises(ValueError, match="at least three"):
-        adc_decisions.ideal_residues([0.2, 0.2, 0.2], decided, ends)
+        decisions.ideal_residues([0.2, 0.2, 0.2], decided, ends)
     with pytest.raises(ValueError, match="attenuation"):
-        adc_decisions.ideal_residues([-0.5, 0.2, 0.7], decided, [0.3, -0.2, 0.1])
+        decisions.ideal_residues([-0.5, 0.2, 0.7], decided, [0.3, -0.2, 0.1])
+
+
+def converter_record(inputs, attenuation, flipped_last=None):
+    """COMP_CLK, OUTP and top plates of an ideal converter, its last decision of one input flipped."""
+    residues, decided = [], []
+    for index, volts in enumerate(inputs):
+        residue = volts
+        for bit, step in enumerate(list(decisions.STEPS_V) + [0.0]):
+            decision = residue > 0
+            residues.append(residue)
+            decided.append(decision != (index == flipped_last and bit == decisions.BITS - 1))
+            residue -= attenuation * step * (1 if decision else -1)
+    return record(residues, decided, [0.0] * len(residues))
+
+
+def test_judge_finds_no_wrong_decision_in_an_ideal_record():
+    inputs = [-1.1, -0.0013, 0.0006, 0.41, 1.12]
+    figures = decisions.judge(inputs, *converter_record(inputs, 0.97))
+    assert figures["decisions"] == 50
+    assert figures["wrong_decisions"] == 0
+    assert figures["wrong_residue_max_lsb"] == 0.0
+    assert figures["fit_attenuation"] == pytest.approx(0.97, abs=1e-6)
+
+
+def test_judge_names_a_wrong_last_decision_by_its_residue():
+    inputs = [-1.1, -0.0013, 0.0006, 0.41, 1.12]
+    time, clock, outp, top_p, top_n = converter_record(inputs, 0.97, flipped_last=3)
+    figures = decisions.judge(inputs, time, clock, outp, top_p, top_n)
+    rows = decisions.decisions(time, clock, outp, top_p, top_n)
+    last = rows[3 * decisions.BITS + decisions.BITS - 1, 0]
+    assert figures["wrong_decisions"] == 1
+    assert figures["wrong_residue_max_lsb"] == pytest.approx(abs(last) / (0.97 * measure.LSB_V), rel=1e-3)
+
+
+def test_judge_refuses_a_record_of_other_length():
+    inputs = [-1.1, -0.0013, 0.0006, 0.41, 1.12]
+    with pytest.raises(ValueError, match="comparisons"):
+        decisions.judge(inputs[:4], *converter_record(inputs, 0.97))
