@@ -24,6 +24,8 @@ rinn vinn_source vinn 50
 * The boost capacitor charges in the 500 ns hold before the 750 ns track.
 .param edge0 = 1.25u
 .param gap = 125n
+.csparam supply={vdd}
+.csparam sampling_edge={edge0}
 vsample sample 0 pwl(0 0 500n 0 501n {vdd} {edge0 + 1.1n} {vdd} {edge0 + 2.1n} 0)
 vdn8 dn8 0 pwl(0 0 {edge0 + gap + 1.1n} 0 {edge0 + gap + 2.1n} {vdd})
 vup7 up7 0 pwl(0 0 {edge0 + 2 * gap + 1.1n} 0 {edge0 + 2 * gap + 2.1n} {vdd})
@@ -40,15 +42,25 @@ xcore vinp vinn vrefp vcm vdd 0 sample 0
 set num_threads=1
 
 * In conversion timing, each edge 125 ns apart
-tran 0.2n 1.70u 0 0.5n
+* Both runs step at most 5 ns and leave the edges to the truncation-error
+* control and the PWL breakpoints. A 0.5 ns limit here read the same errors
+* within 0.002 LSB at every corner, and 5.31 against 5.28 LSB with the C8
+* pull-down ten times too long, at four times the cost.
+tran 0.2n 1.70u 0 5n
 let difference = v(xcore.topp) - v(xcore.topn)
 meas tran fast_sample find difference at=1.3136u
 meas tran fast_c8 find difference at=1.4386u
 meas tran fast_c7 find difference at=1.5636u
 
 * Reference run with 1 us between edges, each value read just before the next edge
-alterparam gap = 1u
-reset
+* The steps are moved with alter, because alterparam needs a reset, and the
+* reset reloads the models for about 17 s.
+let rise = sampling_edge + 1u + 1.1n
+let high = sampling_edge + 1u + 2.1n
+alter @vdn8[pwl] = [ 0 0 $&rise 0 $&high $&supply ]
+let rise = sampling_edge + 2u + 1.1n
+let high = sampling_edge + 2u + 2.1n
+alter @vup7[pwl] = [ 0 0 $&rise 0 $&high $&supply ]
 tran 0.2n 4.25u 0 5n
 let difference = v(xcore.topp) - v(xcore.topn)
 meas tran settled_sample find difference at=2.249u
