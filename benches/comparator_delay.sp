@@ -63,10 +63,12 @@ let size_m127 = 1
 
 * Threshold search in two passes, each a bisection on the first decision of a
 * 35 ns run. The coarse pass covers +/-160 mV on 1 ns steps at reltol 2e-5. The
-* fine pass takes +/-0.3 mV around it to under 40 uV on the decision run's own
-* step and tolerance, because the threshold moves with them: at word +127 and tt
-* it read 61.44 mV at reltol 1e-3 and 61.06 mV at 1e-4 on 50 ps steps, 61.58 mV
-* at 1e-4 and 61.15 mV at 2e-5 on 1 ns steps.
+* fine pass takes +/-0.3 mV around it to under 40 uV on 50 ps steps at the
+* decision run's tolerance, because the threshold moves with step and tolerance:
+* at word +127 and tt it read 61.44 mV at reltol 1e-3 and 61.06 mV at 1e-4 on
+* 50 ps steps, 61.58 mV at 1e-4 and 61.15 mV at 2e-5 on 1 ns steps. The decision
+* runs step 100 ps, where the fine pass would read 61.15 mV at +127 and tt, so
+* the overdrive about the threshold is within 0.11 mV of 0.5 mV.
 let window_coarse = 160m
 let window_fine = 0.3m
 let resolution_coarse = 0.1m
