@@ -448,6 +448,15 @@ and its flow. A converter transient holds 883 MOSFETs and spends about 70% of
 its time evaluating them: about 38 s of one core a conversion at tt, where the
 plan's budget line for the sine (15 minutes for 64 conversions) allows 14 s.
 
+The trim sample no longer starts on nominal devices. Its noise estimate has a
+process of its own, so the decision on nominal devices and the reset that
+restored the mismatch were dropped, and the search's process loads with the
+header's mismatch. Every comparator process is reset once after its load,
+because each decision then takes about a fifth less CPU time (0.52 against
+0.65 s at tt, for a reset of 0.34 s). The printed figures of samples 1 and 2
+at tt and ss_cold and those of the trim DAC bench at tt stayed the same, and in
+paired runs a sample took 20.9 s of CPU time against 21.7 s.
+
 Converter: the solver decided the comparator at ss_cold
 -------------------------------------------------------
 ``dc_linearity`` read 1.29 LSB at ss_cold, with the two inputs either side of

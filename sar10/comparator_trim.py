@@ -101,32 +101,26 @@ class Comparator:
 
     starts = 0
 
-    def __init__(self, header, netlist, folder, vdd, vcm, name="comparator_trim", nominal_first=False,
+    def __init__(self, header, netlist, folder, vdd, vcm, name="comparator_trim", nominal=False,
                  reltol=RELTOL, holds=False):
         Comparator.starts += 1
         self.header = header
         self.netlist = netlist
         self.name = name
         self.holds = holds
+        self.nominal = nominal
         self.folder = Path(folder)
         self.vdd = vdd
         self.vcm = vcm
         self.rounds = 0
         self.decisions = {}
         self.spread = 0.0
-        self.mismatch = None
         self.reltol = reltol
         self.noise_figures = {}
         found = re.findall(r"^\.temp\s+(\S+)\s*$", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
         if len(found) != 1:
             raise SimulationError(f"the header sets the temperature {len(found)} times, expected once")
         self.temperature = float(found[0])
-        if nominal_first:
-            found = re.findall(r"^\.param\s+mismatch_factor\s*=\s*(\S+)\s*$", Path(header).read_text(),
-                               re.MULTILINE | re.IGNORECASE)
-            if len(found) != 1:
-                raise SimulationError(f"the header sets mismatch_factor {len(found)} times, expected once")
-            self.mismatch = found[0]
         self.log = open(self.folder / f"{name}.log", "w")
         deck = self.folder / f"{name}.sp"
         deck.write_text(self.deck(header, netlist))
@@ -137,7 +131,10 @@ class Comparator:
             text=True, bufsize=1,
         )
         self.marks = 0
-        self.command("set num_threads=1")
+        # A reset right after the load makes each decision's transient about a fifth
+        # cheaper, with the same results and the same mismatch sample. It costs
+        # about a third of a second.
+        self.command("set num_threads=1\nreset")
 
     def deck(self, header, netlist):
         lines = [
@@ -145,9 +142,8 @@ class Comparator:
             f".include {header}",
             f".include {netlist}",
         ]
-        if self.mismatch is not None:
-            lines += ["* nominal devices until apply_mismatch, for the noise estimate",
-                      ".param mismatch_factor=0"]
+        if self.nominal:
+            lines += ["* nominal devices for the noise estimate", ".param mismatch_factor=0"]
         lines += [
             "VDD VDD 0 {vdd}",
             "VCMS VCMS 0 {vcm}",
@@ -211,14 +207,6 @@ class Comparator:
             if re.search(r"\berror\b", line, re.IGNORECASE) or "doAnalyses" in line:
                 raise SimulationError(f"ngspice: {line.strip()}")
         return "".join(lines)
-
-    def apply_mismatch(self):
-        """Restore the header's mismatch after a start on nominal devices."""
-        if self.mismatch is None:
-            raise SimulationError("the comparator started with the header's mismatch already")
-        self.command(f"alterparam mismatch_factor={self.mismatch}\nreset")
-        self.mismatch = None
-        self.decisions = {}
 
     def close(self):
         if self.process.poll() is None:
@@ -385,9 +373,8 @@ class Comparator:
         in a second ngspice process on nominal devices, whose deck carries the
         holds.
         """
-        self.decide([(0, difference)])
         estimator = Comparator(self.header, self.netlist, self.folder, self.vdd, self.vcm,
-                               name=f"{self.name}_noise", nominal_first=True, reltol=self.reltol, holds=True)
+                               name=f"{self.name}_noise", nominal=True, reltol=self.reltol, holds=True)
         try:
             sigma = estimator.estimate_noise(difference)
         finally:
@@ -695,16 +682,13 @@ def trim_comparator(header, netlist, folder, seed, vdd, vcm, name="comparator_tr
     With quiet set, the search runs a second time with reads graded at a quarter of
     the noise estimate, and its outcome is kept in the result's quiet field.
     """
-    comparator = Comparator(header, netlist, folder, vdd, vcm, name=name, nominal_first=True)
+    comparator = Comparator(header, netlist, folder, vdd, vcm, name=name)
     quiet_outcome = None
     try:
         # The noise comes from the nominal comparator at the corner, because a sample's
         # mismatch can leave one side of the pair nearly off at the integration bias
-        # (input-referred densities a thousand times the nominal ones were seen). The
-        # run starts on nominal devices, and the reset that restores the header's
-        # mismatch draws the sample from the seed, the same as a fresh start does.
+        # (input-referred densities a thousand times the nominal ones were seen)
         sigma = comparator.noise_sigma(0.0)
-        comparator.apply_mismatch()
 
         # Untrimmed threshold within 4 sigma of the largest allowed spread, else
         # within the whole span, keeping the decisions already simulated. Taken
