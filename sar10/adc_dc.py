@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from sar10 import adc_trim, comparator_trim, decisions, measure, trim
+from sar10.cores import side_by_side
 from sar10.waveform import done_codes, read_columns
 
 ROOT = Path.cwd()
@@ -148,9 +149,9 @@ class Converter:
             raise SystemExit(f"{name}: {codes.size} DONE pulses at unexpected times, {count} expected")
         return codes
 
-    def decisions(self, started, inputs_v):
+    def decisions(self, name, inputs_v):
         """Figures of every decision of a finished run that saved the plates."""
-        time, vectors = read_columns(self.folder / f"{started[0]}_plates.txt", 4)
+        time, vectors = read_columns(self.folder / f"{name}_plates.txt", 4)
         return decisions.judge(inputs_v, time, *vectors)
 
     @staticmethod
@@ -188,11 +189,15 @@ def main():
     print(f"comparator_residual_mv = {outcome.residual * 1e3:.4f}")
 
     # First conversion after reset, eight DC inputs and two next to zero. At tt the
-    # search through DOUT runs beside this run, in a second ngspice process with its
-    # own folder.
+    # search through DOUT runs in a second ngspice process with its own folder,
+    # beside this run where the cores allow.
     converter = Converter(folder, plates=True)
     inputs = [RESET_CHECK_INPUT_V, RESET_CHECK_INPUT_V] + list(DC_INPUTS_V) + list(NEAR_ZERO_V)
     started = converter.start(inputs, outcome.word)
+    run = started[0]
+    if side_by_side(2) < 2:
+        codes = converter.finish(started)
+        started = None
     found = searcher = None
     try:
         if os.environ.get("SIGNOFF_CORNER") in CONVERTER_SEARCH_CORNERS:
@@ -200,7 +205,8 @@ def main():
             searcher = Converter(folder / "search")
             found = adc_trim.search(searcher, outcome.noise_sigma, run_seed(), outcome.thresholds)
     finally:
-        codes = converter.finish(started)
+        if started is not None:
+            codes = converter.finish(started)
 
     print(f"first_conversion_diff_lsb = {int(codes[0]) - int(codes[1])}")
     dc_codes = codes[2:2 + len(DC_INPUTS_V)]
@@ -222,7 +228,7 @@ def main():
     # Every decision of the run against its ideal residue
     for volts, code in zip(NEAR_ZERO_V, codes[2 + len(DC_INPUTS_V):]):
         print(f"near_zero_code_{'m' if volts < 0 else 'p'}{abs(volts) * 1e6:04.0f}uv = {code}")
-    for name, value in converter.decisions(started, inputs).items():
+    for name, value in converter.decisions(run, inputs).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
     # The tester's search end to end, reading DOUT

@@ -1,4 +1,4 @@
-"""Command bench adc_sine: 64 conversions of a near-Nyquist sine, run in four parts side by side."""
+"""Command bench adc_sine: 64 conversions of a near-Nyquist sine, run in four parts."""
 import math
 import os
 import re
@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from sar10 import measure
+from sar10.cores import side_by_side
 from sar10.waveform import done_codes, read_columns, unset_variable
 
 ROOT = Path.cwd()
@@ -80,20 +81,24 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
-    # parts side by side
+    # parts side by side, as many at a time as the cores allow
     runs = []
-    for part in range(PARTS):
-        work = folder / f"part{part + 1}"
-        work.mkdir(exist_ok=True)
-        (work / "adc_sine.sp").write_text(part_deck(header, netlist, part))
-        log = work / "adc_sine.log"
-        with open(log, "w") as output:
-            runs.append((work, log, subprocess.Popen(
-                ["ngspice", "-b", "adc_sine.sp"], cwd=work, env=environment,
-                stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)))
-    failed = [str(log) for work, log, process in runs if process.wait() != 0]
-    if failed:
-        raise BenchError(f"ngspice failed: {', '.join(failed)}")
+    width = side_by_side(PARTS)
+    for first in range(0, PARTS, width):
+        wave = []
+        for part in range(first, min(first + width, PARTS)):
+            work = folder / f"part{part + 1}"
+            work.mkdir(exist_ok=True)
+            (work / "adc_sine.sp").write_text(part_deck(header, netlist, part))
+            log = work / "adc_sine.log"
+            with open(log, "w") as output:
+                wave.append((work, log, subprocess.Popen(
+                    ["ngspice", "-b", "adc_sine.sp"], cwd=work, env=environment,
+                    stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)))
+        failed = [str(log) for work, log, process in wave if process.wait() != 0]
+        if failed:
+            raise BenchError(f"ngspice failed: {', '.join(failed)}")
+        runs += wave
 
     record, powers = [], {name: [] for name in POWER_NAMES}
     for work, log, _ in runs:

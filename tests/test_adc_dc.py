@@ -39,3 +39,56 @@ def test_fitted_quantizer_refuses_bad_input():
         measure.fitted_quantizer([-1, 0, 1], [1000, 500, 10])
     with pytest.raises(ValueError, match="NaN"):
         measure.fitted_quantizer([-1, float("nan"), 1], [10, 500, 1000])
+
+
+class FakeConverter:
+    """Codes of an ideal converter in place of ngspice, with the order of its calls."""
+
+    calls = []
+
+    def __init__(self, folder, plates=False):
+        self.name = "search" if not plates else "dc"
+        self.runs = 0
+
+    def start(self, inputs_v, words):
+        self.runs += 1
+        FakeConverter.calls.append(f"{self.name} start")
+        return f"{self.name}_run{self.runs:02d}", list(inputs_v)
+
+    def finish(self, started):
+        FakeConverter.calls.append(f"{self.name} finish")
+        return quantize(started[1], 0.98, 0.0)
+
+    def decisions(self, name, inputs_v):
+        assert name == "dc_run01"
+        return {"wrong_residue_max_lsb": 0.0}
+
+
+@pytest.mark.parametrize("cores, order", [
+    (2, ["dc start", "dc finish", "search"]),
+    (8, ["dc start", "search", "dc finish"]),
+])
+def test_the_search_runs_beside_the_dc_run_only_where_the_cores_allow(monkeypatch, capsys, tmp_path,
+                                                                       cores, order):
+    from types import SimpleNamespace
+
+    from sar10 import adc_dc, cores as core_count
+
+    def search(searcher, sigma, seed, hints):
+        FakeConverter.calls.append("search")
+        return SimpleNamespace(word=0, balance=0.5, reads=10, residual=1e-6, resolution=1e-6, conversions=20)
+
+    FakeConverter.calls = []
+    monkeypatch.setattr(core_count.os, "sched_getaffinity", lambda pid: set(range(cores)))
+    monkeypatch.setattr(adc_dc, "Converter", FakeConverter)
+    monkeypatch.setattr(adc_dc.adc_trim, "search", search)
+    monkeypatch.setattr(adc_dc, "comparator_word", lambda: SimpleNamespace(
+        word=0, residual=0.0, noise_sigma=1e-4, thresholds={}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    adc_dc.main()
+    assert FakeConverter.calls == order
+    printed = capsys.readouterr().out
+    assert "inl_max_lsb = " in printed
+    assert "wrong_residue_max_lsb = 0.0000" in printed
+    assert "converter_trim_conversions = 20" in printed
