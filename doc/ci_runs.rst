@@ -260,3 +260,74 @@ At 229 CPU-minutes the run would take about two hours on two cores, past both
 the budget and CI's limit, so the two-core budget needs the converter benches
 made cheaper, not the limits raised.
 
+
+Run 15 ran cdc8c14 pinned to two cores, with an empty HOME and nothing else on
+the machine. Since run 14 the decisions had moved into the DC run of
+``adc_dc`` (twelve conversions a corner in place of the separate bench's seven
+and the DC run's ten), ``dac_settling`` had dropped from about 95 s to 40 s a
+corner, and the comparator trim no longer started on nominal devices. It was
+stopped after 40 minutes. With two sign-off jobs the sine's four parts, the DC
+run and the search through DOUT shared the two cores as six ngspice processes,
+and each ran slower: the DC run at tt had taken 722 s of CPU time and was
+still short of its twelve conversions, at least 57 s a conversion, where two
+processes on the two cores take about 38 s (run 16). Six processes on two cores cost CPU time,
+not only wall time.
+
+Run 16 ran 140a570 the same way. A converter bench now runs at most half the
+cores' worth of ngspice processes (``sar10/cores.py``), so on two cores the
+sine's parts run one after another and the search follows the DC run. It
+passed in 4,963 s (the sign-off 4,931 s) with 161 CPU-minutes in the sign-off
+runs, within the budget of 90 minutes. Its figures equal those of run 14 value
+for value, the 64 sine codes included, except ``dac_settling`` (at most 0.0001
+LSB, the shorter bench) and ``decision_residue`` at ss_cold (0.059 LSB, the
+last decision of the conversions at -1.14 and +1.14 V, which the old bench did
+not convert). Bench times, from the run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - adc_sine (four parts, one after another)
+     - 1
+     - 3,081 s
+     - 3,081 s
+   * - adc_dc (at tt the search after the DC run)
+     - 3
+     - 1,839 s
+     - 2,977 s
+   * - comparator_trim
+     - 60
+     - 46 s
+     - 1,580 s
+   * - comparator_trim_dac
+     - 3
+     - 278 s
+     - 768 s
+   * - comparator_delay
+     - 3
+     - 175 s
+     - 493 s
+   * - switch_startup
+     - 3
+     - 57 s
+     - 163 s
+   * - dac_settling
+     - 3
+     - 43 s
+     - 120 s
+   * - switch_sfdr
+     - 3
+     - 23 s
+     - 62 s
+   * - the converter's three planted faults
+     -
+     -
+     - 208 s
+
+The sine and the search at tt are the two long chains, 51 and 31 minutes, and
+the other benches fill the second core beside them. The 7 minutes left are
+less than the model, the logic's bench and its flow will take, so those must
+come with cuts of their own.

@@ -187,8 +187,8 @@ stands in ``signoff/pending`` until it has one.
        limit on 2 cores before the array, the model and the flow were added.
      - serious
      - A trim sample runs in one ngspice process. ``adc_sine`` runs its record
-       in four parts side by side with device bypass on. The search through the
-       converter runs at tt only.
+       in four parts with device bypass on, side by side where the cores
+       allow. The search through the converter runs at tt only.
      - The run and bench times of the clean-clone CI runs in the README. The
        run of 5133177 took 48 minutes and 300 CPU-minutes, because each of the
        comparator's 254 trim units is its own device. The run of 7dc5bd7, with

@@ -457,6 +457,22 @@ because each decision then takes about a fifth less CPU time (0.52 against
 at tt and ss_cold and those of the trim DAC bench at tt stayed the same, and in
 paired runs a sample took 20.9 s of CPU time against 21.7 s.
 
+CI: more converter processes than cores
+---------------------------------------
+On two cores the sine bench started its four parts at once and ``adc_dc``
+started the search through DOUT beside its DC run, so six converter processes
+shared the two cores (run 15 of ``doc/ci_runs.rst``, stopped after 40 minutes).
+Time slicing cost CPU time as well as wall time: the DC run at tt took at least
+57 s of CPU time a conversion, against about 38 s with two processes on the two
+cores. A converter bench now runs at most half the cores' worth of ngspice
+processes (``sar10/cores.py``), the sine's parts in waves and the search after
+the DC run on two cores. The next run passed in 83 minutes on two cores with
+the same figures. Two more cuts came with it: ``dac_settling`` steps at most
+5 ns in its fast run and moves its reference edges with ``alter`` in place of a
+reset, about 40 s a corner in place of 95 s with the same figures within
+0.001 LSB, and the decisions are judged in the DC run of ``adc_dc`` in place of
+a bench of their own, which converted seven inputs a corner.
+
 Converter: the solver decided the comparator at ss_cold
 -------------------------------------------------------
 ``dc_linearity`` read 1.29 LSB at ss_cold, with the two inputs either side of

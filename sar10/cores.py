@@ -7,6 +7,7 @@ def side_by_side(wanted):
 
     signoff runs other benches beside this one, and more ngspice processes than
     cores cost CPU time, not only wall time: with six converter processes on two
-    cores a conversion took about twice the CPU time it takes with two.
+    cores a conversion took at least one and a half times the CPU time it takes
+    with two.
     """
     return max(1, min(wanted, len(os.sched_getaffinity(0)) // 2))

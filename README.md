@@ -61,7 +61,7 @@ The sign-off is `signoff`, a tool that the project needs on the machine (it is n
 
 ## Results
 
-Figures from `make check` on a clean clone of commit 483dbca (2026-12-21), with nothing beside it and an empty HOME (run 14 of `doc/ci_runs.rst`, 2,748 s on eight cores; the converter benches run at reltol 3e-4). The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The converter figures come from the whole converter on transistors with the logic in the loop, the DAC array extracted from its layout and the switch, drivers and comparator as schematics. The block figures are from the schematics, and the array's own figures from its extraction. No figure comes from the model, which is not built yet.
+Figures from `make check` on a clean clone of commit 140a570 (2026-12-21), with nothing beside it and an empty HOME, pinned to two cores (run 16 of `doc/ci_runs.rst`, 4,963 s; the converter benches run at reltol 3e-4). The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The converter figures come from the whole converter on transistors with the logic in the loop, the DAC array extracted from its layout and the switch, drivers and comparator as schematics. The block figures are from the schematics, and the array's own figures from its extraction. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -73,9 +73,9 @@ Figures from `make check` on a clean clone of commit 483dbca (2026-12-21), with 
 | full_scale, coded range (project row) | ≥ 2.342 V | 2.3512 V | 2.3559 V | 2.3465 V | met |
 | gain_error | reported | 2.08% | 1.87% | 2.28% |  |
 | offset_error | reported | 0.0 LSB | 0.0 LSB | 0.0 LSB |  |
-| decision_residue, largest ideal residue of a wrong decision, seven DC inputs (project row) | ≤ 0.1 LSB | 0.00 | 0.00 | 0.00 | met, 70 decisions a corner |
-| the same judged by the plates before each edge | reported | 0.00 | 0.00 | 0.00 |  |
-| dac_settling, error at the compare instant after sampling, C8 and C7 steps (project row) | ≤ 0.25 LSB | 0.0005 LSB | 0.0000 LSB | 0.0010 LSB | met |
+| decision_residue, largest ideal residue of a wrong decision, the DC run's twelve conversions (project row) | ≤ 0.1 LSB | 0.00 | 0.06 | 0.00 | met, 120 decisions a corner (4) |
+| the same judged by the plates before each edge | reported | 0.00 | 0.05 | 0.00 |  |
+| dac_settling, error at the compare instant after sampling, C8 and C7 steps (project row) | ≤ 0.25 LSB | 0.0000 LSB | 0.0001 LSB | 0.0001 LSB | met |
 | converter_trim_residual, tester's search through DOUT (project row) | ≤ 1.5 mV | 0.0024 mV |  |  | met, nominal comparator, 25 conversions in 9 runs |
 | trimmed_offset, worst of 20 samples, reads graded at the noise estimate and at a quarter of it (the worse, then each) | ≤ 1.5 mV | 0.50 mV (0.43 / 0.50) | 0.33 mV (0.30 / 0.33) | 0.67 mV (0.63 / 0.67) | met |
 | untrimmed_sigma, 20 samples (project row) | ≤ 8 mV | 4.07 mV | 4.18 mV | 4.28 mV | met |
@@ -102,28 +102,29 @@ Figures from `make check` on a clean clone of commit 483dbca (2026-12-21), with 
 
 (3) `.noise` at the pair's integration bias, an estimate (datasheet, Comparator noise).
 
+(4) At ss_cold the last decision of the conversions at -1.14 V and +1.14 V went the wrong way, at ideal residues of +0.059 and -0.055 LSB (0.13 mV). Run 14 judged seven other inputs in a bench of their own and found none wrong.
+
 The stress rows hold every 1.8 V device of the switch, taken from the cell's netlist by `sar10.stress`. The planted switch fault (`tests/faults/bootstrap_bottom_plate_vss.patch`) is caught by `switch_sfdr` and by `switch_startup`, the planted driver fault (`tests/faults/dac_c8_pulldown_long.patch`) by `dac_settling`, and the planted layout fault (`tests/faults/cdac_top_lines_over_buses.patch`) by `weight_error_rss`. The sine record at ss_cold and ff_hot (`make sine-corners`), the crossing runs and production's one-pass trim are in the datasheet and in `doc/crossings.rst`.
 
 Every open item, with its reason, is in `signoff/pending`.
 
 ### CI time
 
-The last clean-clone `.ci/run` (run 14, commit 483dbca, empty HOME, nothing beside the clone, eight cores, five sign-off jobs) passed in 2,748 s, with 229 CPU-minutes in the sign-off runs:
+The last clean-clone `.ci/run` (run 16, commit 140a570, empty HOME, nothing beside the clone, pinned with `taskset -c 0,1`, two sign-off jobs) passed in 4,963 s (83 minutes), with 161 CPU-minutes in the sign-off runs. That meets the budget of 90 minutes on two cores, with 7 minutes to spare:
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| adc_dc (at tt with the search through DOUT beside the DC run) | 3 | 1,835 s | 3,487 s |
-| comparator_trim | 60 | 67 s | 2,745 s |
-| adc_sine (four processes) | 1 | 1,277 s | 1,277 s |
-| comparator_trim_dac | 3 | 411 s | 1,192 s |
-| adc_decisions | 3 | 400 s | 1,170 s |
-| comparator_delay | 3 | 199 s | 565 s |
-| dac_settling | 3 | 108 s | 304 s |
-| switch_startup | 3 | 68 s | 193 s |
-| switch_sfdr | 3 | 25 s | 66 s |
-| three planted faults of the converter | | | 304 s |
+| adc_sine (four parts, one after another) | 1 | 3,081 s | 3,081 s |
+| adc_dc (at tt the search through DOUT after the DC run) | 3 | 1,839 s | 2,977 s |
+| comparator_trim | 60 | 46 s | 1,580 s |
+| comparator_trim_dac | 3 | 278 s | 768 s |
+| comparator_delay | 3 | 175 s | 493 s |
+| switch_startup | 3 | 57 s | 163 s |
+| dac_settling | 3 | 43 s | 120 s |
+| switch_sfdr | 3 | 23 s | 62 s |
+| three planted faults of the converter | | | 208 s |
 
-The budget is a clean-clone run pinned to two cores (`taskset -c 0,1 bash .ci/run`) within 90 minutes. It is not met: run 13 (0233a8c) on two cores, with other runs on the other cores for its first 70 minutes, was stopped after 104 minutes because `adc_sine` had passed the 40-minute limit it then had, and `adc_decisions`, `dac_settling` and the faults had not started. The item stands in `signoff/pending`, and `doc/ci_runs.rst` keeps every run with its bench times.
+A converter bench runs at most half the cores' worth of ngspice processes, because more processes than cores cost CPU time as well as wall time. `doc/ci_runs.rst` keeps every run with its bench times.
 
 ## Layout of the repository
 
