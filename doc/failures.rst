@@ -413,7 +413,13 @@ CPU-minutes. Measured on one core, without changing any circuit:
   run at -0.48 to +0.18 mV came out out of order (510, 512, 511, 512, 510), so two
   decisions disagreed over 1.33 mV. At trtol 1 the same eight inputs, in one run
   at word 0 and in one at word 3, came out in order. Every converter bench keeps
-  trtol at 1.
+  trtol at 1. At the tighter reltol of today's benches it still moves decisions:
+  four conversions at ss_cold (0.3, -0.163, +0.163 and 1.14 V, trial runs on
+  cdc8c14's netlist) ran 1.4 times as fast at ``xtrtol=7`` with reltol 1e-4 or
+  ``xtrtol=3`` with 3e-4, and 2 times at ``xtrtol=7`` with 3e-4, but decided
+  wrongly at ideal residues of 0.14 LSB, and of up to 0.30 LSB in the last,
+  where trtol 1 decides all 40 right. Gear integration saved 5% at reltol 1e-3
+  and cost more at 3e-4.
 
 The clean-clone run of 7dc5bd7 took 1,596 s and 183 CPU-minutes with the 64
 sine codes unchanged. With eight sign-off jobs the sine's four processes and
