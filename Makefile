@@ -37,11 +37,10 @@ test: cosim
 # Sign-off of both configurations, whole, then the list of what is still open.
 # It prints the runs' wall and CPU time and each bench's time.
 # The converter's sine bench runs up to four ngspice processes and adc_dc one
-# more at tt, each at most half the cores, so a few jobs already fill eight
-# cores, and every process runs slower on a crowded machine. Clean-clone CI runs took 183 CPU-minutes in 27 minutes with
-# eight jobs (7dc5bd7), 128 to 185 in 22 to 30 minutes with five (2b58cab,
-# ca360f0, 684c0d8, d3c4686, e851459, ee672a7, 5a53b60) and 152 in 29 minutes
-# with four (f2173c5).
+# more at tt, at most half the cores' worth, so a few jobs already fill eight
+# cores, and every process runs slower on a crowded machine. The clean-clone
+# run of 140a570 pinned to two cores, with two jobs, took 83 minutes and 161
+# CPU-minutes (doc/ci_runs.rst).
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 signoff: cosim layout
 	@start=$$(date +%s); status=0; \

@@ -187,8 +187,11 @@ stands in ``signoff/pending`` until it has one.
        limit on 2 cores before the array, the model and the flow were added.
      - serious
      - A trim sample runs in one ngspice process. ``adc_sine`` runs its record
-       in four parts with device bypass on, side by side where the cores
-       allow. The search through the converter runs at tt only.
+       in four parts with device bypass on. A converter bench runs at most half
+       the cores' worth of ngspice processes, so on two cores the sine's parts
+       run one after another and the search through the converter, at tt only,
+       follows the DC run. The decisions are judged in the DC run of
+       ``adc_dc``.
      - The run and bench times of the clean-clone CI runs in the README. The
        run of 5133177 took 48 minutes and 300 CPU-minutes, because each of the
        comparator's 254 trim units is its own device. The run of 7dc5bd7, with
@@ -203,9 +206,10 @@ stands in ``signoff/pending`` until it has one.
        runs of e851459, ee672a7 and 5a53b60 (the benches of d3c4686) 23, 22
        and 26 minutes and 141, 128 and 156 CPU-minutes. The budget is now a
        clean-clone run pinned to two cores within 90 minutes. The run of
-       0233a8c so was stopped after 104 minutes, with the sine past its
-       40-minute limit (``doc/ci_runs.rst``). The item stands in
-       ``signoff/pending``.
+       0233a8c was stopped after 104 minutes, with the sine past its 40-minute
+       limit, and that of cdc8c14 after 40 minutes, with six converter
+       processes on the two cores. The run of 140a570 passed in 83 minutes
+       (runs 13, 15 and 16 of ``doc/ci_runs.rst``).
    * - R18
      - The first command ran 24 minutes and printed nothing until the end, and
        the README had no prerequisites, wrong commit names and no licence.
@@ -234,7 +238,8 @@ stands in ``signoff/pending`` until it has one.
        decided the comparator at ss_cold"). They now run at reltol = 3e-4.
      - ``adc_dc`` judges every decision of its DC run against the ideal
        residue, over twelve conversions with two inputs next to zero, held by
-       ``decision_residue``.
+       ``decision_residue``. No planted fault is aimed at that row yet, because
+       a fault reruns ``adc_dc`` at every corner (``signoff/pending``).
        ``dac_settling`` holds the error at the compare instant after the sampling
        edge and the C8 and C7 steps to 0.25 LSB. ``adc_dc`` prints each code
        beside an ideal quantizer's. ``make sine-corners`` runs the sine at

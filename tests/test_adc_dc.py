@@ -92,3 +92,19 @@ def test_the_search_runs_beside_the_dc_run_only_where_the_cores_allow(monkeypatc
     assert "inl_max_lsb = " in printed
     assert "wrong_residue_max_lsb = 0.0000" in printed
     assert "converter_trim_conversions = 20" in printed
+
+
+@pytest.mark.parametrize("empty", [False, True])
+def test_a_missing_or_empty_plates_file_stops_with_one_line(monkeypatch, tmp_path, empty):
+    from sar10 import adc_dc
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    if empty:
+        (tmp_path / "dc_run01_plates.txt").write_text("")
+    converter = adc_dc.Converter(tmp_path, plates=True)
+    with pytest.raises(SystemExit) as stopped:
+        converter.decisions("dc_run01", [0.3] * 12)
+    message = str(stopped.value)
+    assert "dc_run01_plates.txt" in message and len(message.splitlines()) == 1
+    assert ("empty" if empty else "missing") in message
