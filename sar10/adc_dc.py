@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sar10 import adc_trim, comparator_trim, decisions, measure, trim
+from sar10 import adc_trim, comparator_trim, decisions, measure, model, model_parameters, trim
 from sar10.cores import side_by_side
 from sar10.waveform import done_codes, read_columns
 
@@ -225,6 +225,15 @@ def main():
     print(f"offset_error_lsb = {linearity.offset_error_lsb:.3f}")
     print(f"full_scale_v = {linearity.full_scale_v:.4f}")
 
+    # The model on the core's steps from this run's corner, with the comparator's
+    # offset at the word, beside the transistors' codes
+    steps = model_parameters.core_steps(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    converter_model = model.Converter(steps.up_p, steps.dn_p, steps.up_n, steps.dn_n, offset_v=outcome.residual)
+    model_codes = converter_model.convert(DC_INPUTS_V)
+    for volts, code in zip(DC_INPUTS_V, model_codes):
+        print(f"model_code_{'m' if volts < 0 else 'p'}{abs(volts) * 1000:04.0f}mv = {code}")
+    print(f"model_code_diff_lsb = {int(np.max(np.abs(model_codes - dc_codes)))}")
+
     # Every decision of the run against its ideal residue
     for volts, code in zip(NEAR_ZERO_V, codes[2 + len(DC_INPUTS_V):]):
         print(f"near_zero_code_{'m' if volts < 0 else 'p'}{abs(volts) * 1e6:04.0f}uv = {code}")
@@ -246,7 +255,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (trim.TrimError, comparator_trim.SimulationError, adc_trim.SearchError) as error:
+    except (trim.TrimError, comparator_trim.SimulationError, adc_trim.SearchError,
+            model_parameters.ParameterError) as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         sys.exit(1)
     except ValueError as error:

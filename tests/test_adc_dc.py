@@ -72,7 +72,7 @@ def test_the_search_runs_beside_the_dc_run_only_where_the_cores_allow(monkeypatc
                                                                        cores, order):
     from types import SimpleNamespace
 
-    from sar10 import adc_dc, cores as core_count
+    from sar10 import adc_dc, cores as core_count, model
 
     def search(searcher, sigma, seed, hints):
         FakeConverter.calls.append("search")
@@ -84,11 +84,16 @@ def test_the_search_runs_beside_the_dc_run_only_where_the_cores_allow(monkeypatc
     monkeypatch.setattr(adc_dc.adc_trim, "search", search)
     monkeypatch.setattr(adc_dc, "comparator_word", lambda: SimpleNamespace(
         word=0, residual=0.0, noise_sigma=1e-4, thresholds={}))
+    monkeypatch.setattr(adc_dc.model_parameters, "core_steps", lambda header, netlist, folder: SimpleNamespace(
+        **model.ideal_steps(1 / 0.98)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     adc_dc.main()
     assert FakeConverter.calls == order
     printed = capsys.readouterr().out
+    assert "model_code_diff_lsb = 0" in printed
     assert "inl_max_lsb = " in printed
     assert "wrong_residue_max_lsb = 0.0000" in printed
     assert "converter_trim_conversions = 20" in printed
