@@ -26,8 +26,9 @@ stands in ``signoff/pending`` until it has one.
        broke that budget (R23).
      - The project's row ``full_scale`` holds ``adc_dc.full_scale_v`` to at
        least 2.342 V at every corner. ``tests/test_measure.py`` refuses a
-       clipped record. The model's unit test at Cp = 2% is open until the model
-       exists.
+       clipped record. ``tests/test_model.py`` gives the model Cp = 2% and
+       expects a coded range of 2.4 V/1.02, codes 0 and 1023 at ±1.18 V and a
+       refused sine at 1.2 V.
    * - R2
      - The kit's MIM model is a bare capacitor, so the array alone gives exact
        ratios and no attenuation, and model and transistors disagree at the
@@ -35,7 +36,11 @@ stands in ``signoff/pending`` until it has one.
      - serious
      - The model takes each bit's top-plate step from a ``sar10_core`` run at the
        corner and seed, with SAMPLE low.
-     - Open: the model and ``model_code_diff_lsb`` are not built yet.
+     - ``sar10.model_parameters`` steps every bottom plate of ``sar10_core``
+       (extracted array) with the plates floating, and both the ``model`` bench
+       and ``adc_dc`` build the model from those steps in their own run.
+       ``model_agreement`` holds ``adc_dc.model_code_diff_lsb`` to 1 LSB at
+       every corner, over the eight DC inputs with the outermost at ±1.14 V.
    * - R3
      - Reset held the switch in track with an empty boost capacitor, so the
        first DONE carried a stale code, and with EN low the boosted node leaks.
@@ -89,13 +94,17 @@ stands in ``signoff/pending`` until it has one.
    * - R8
      - In merged-capacitor switching every capacitor switches on every
        conversion, so a weight error of d adds about d rms. One mid bit at
-       +0.25 LSB takes the SNDR budget from 59.9 to 58.8 dB.
+       +0.25 LSB takes the SNDR budget from 59.9 to 58.1 dB.
      - serious
      - The array row holds the root-sum-square of the nine systematic weight
        errors to 0.085 LSB and the largest to 0.06 LSB.
      - The row ``weight_error_rss`` of ``signoff/sar10_cdac.toml`` on the
-       extracted array at every corner, with the largest error printed. The
-       model's test at +0.25 LSB is open until the model exists.
+       extracted array at every corner, with the largest error printed.
+       ``tests/test_model.py`` puts C4 at +0.25 LSB with the budget's other
+       noise and expects 1.8 ± 0.3 dB of SNDR loss (the model gives 1.79 dB),
+       and the transitions to move by 0.25 LSB rms. The project's row
+       ``model_weight_error`` holds the whole core's largest weight error, from
+       the model's steps at tt, to 0.06 LSB.
    * - R9
      - The CI time left out extraction, the second configuration and the faults,
        and a 2-core run came near the 120-minute limit.
