@@ -44,7 +44,10 @@ stands in ``signoff/pending`` until it has one.
        capacitor recharges with no clock. A six-cycle track precedes the first
        cycle 0.
      - ``tests/test_logic_cosim.py`` checks the reset values and the six track
-       cycles. ``switch_startup`` starts from an empty boost capacitor through the
+       cycles. The logic bench (``logic_failures``) checks them after every reset
+       and EN rise in Icarus, and the planted
+       ``tests/faults/logic_first_track_short.patch`` breaks them.
+       ``switch_startup`` starts from an empty boost capacitor through the
        reset sequence. ``adc_dc`` prints ``first_conversion_diff_lsb``.
        ``make crossings`` holds EN low for 1 ms at ff, 85 C
        (``doc/crossings.rst``).

@@ -21,9 +21,13 @@ A first look, four DC inputs through the whole converter at tt, each code printe
 
     make first-look
 
-The unit tests of the product code and of the logic through d_cosim (about half a minute):
+The unit tests of the product code and of the logic through d_cosim (about half a minute, and about ten seconds more for the end-to-end run of the logic bench):
 
     make test
+
+The logic's self-checking testbench and its reset test in Icarus, with their figures (about 6 s of CPU on one core):
+
+    python3 benches/logic.py
 
 The tests as CI runs them (unit tests, the layout, both sign-off configurations and the list of open items):
 
@@ -41,6 +45,22 @@ Longer records, outside CI:
 
 `.ci/run` installs make, a C++ compiler and patch from Debian's packages where they are missing, and pytest and NumPy from PyPI, and then calls `make check`. Everything else in the table below must already be on the machine, and `.ci/run` stops with a one-line message when ngspice, Verilator, Magic, Netgen, KLayout or signoff is missing.
 
+## Logic simulation
+
+The SAR logic is checked in Icarus against `rtl/sar10_core_model.sv`, a behavioural view of the analog core. An integrator can use the same view in a SoC simulation, and it stays out of the Verilator build. Its top plates track VINP and VINN (`real`, in volts) while SAMPLE is high and hold them at its fall. Each asserted UP or DN bit then adds its own step to each plate, and each rising edge of COMP_CLK gives a decision on the plates after the decision delay, which CMP_P and CMP_N hold until the next one. UP and DN high on one bit, or an unknown SAMPLE, COMP_CLK, UP or DN, prints an error and leaves CMP_P and CMP_N unknown until the next clean sampling.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `VCM` | 0.6 V | bottom-plate rest level, subtracted from the inputs at sampling |
+| `VREFP` | 1.2 V | upper reference |
+| `GAIN` | 0.98 | Ctot / (Ctot + Cp), which scales every step |
+| `OFFSET` | 0 V | comparator offset at the top plates, CMP_P = (vp - vn > OFFSET) |
+| `DECISION_DELAY` | 5 ns | from the rising edge of COMP_CLK to CMP_P and CMP_N |
+
+The nominal step of bit i is (VREFP - VCM) · 2^i / 512 · GAIN up on the P side for UP and the same down for DN, with the signs swapped on the N side because its drivers have UP and DN swapped. The task `set_step(i, up_p, dn_p, up_n, dn_n)` sets one bit's four steps, so a test can give the bits unequal weights.
+
+The testbench `benches/sar10_logic_tb.sv` runs the logic at 8 MHz with the model. Every code is compared with an ideal successive approximation over the same steps, computed in the testbench, and every half cycle the outputs are compared with a reference sequencer of the testbench's own (SAMPLE, COMP_CLK, DONE, each UP and DN bit, DOUT held between DONEs). Changes between the sample points are checked as well, for example that SAMPLE moves only at a rising edge and that every track before a sampling instant lasts six cycles. The inputs are the extremes, both sides of the major transitions, random values with a fixed seed out to ±1.35 V, and five runs with one bit heavy or light, one of them on the P side alone. Reset and EN low cut conversions at several cycles. EN is sampled at the rising edge, so the bench expects idle outputs from the first edge that sees EN low. The reset test `benches/sar10_logic_reset_tb.sv` pulls RST_N low 1 ns after time 0, from high in one instance and from unknown in another, because a reset held low from time 0 by a declaration gives the logic no negedge in Icarus.
+
 ## Prerequisites
 
 | Tool | Used for | Installed by `.ci/run` |
@@ -53,7 +73,7 @@ Longer records, outside CI:
 | Magic 8.3 with the kit's tech files | drawing and extracting the DAC array | no |
 | Netgen 1.5 | LVS of the array | no |
 | KLayout 0.30 | DRC of the array | no |
-| Icarus Verilog 13 | the logic's reset test, which is not built yet | no |
+| Icarus Verilog 13 | the logic's testbench and reset test (`benches/logic.py`) | no |
 | SKY130A under `$PDK_ROOT` (open_pdks 1.0.493, `sky130_fd_pr` afc63d29) | device models and the MIM generator | no |
 | `signoff` 1.6 | the sign-off (see below) | no |
 
@@ -94,7 +114,9 @@ Figures from `make check` on a clean clone of commit 140a570 (2026-12-21), with 
 | largest bit-weight error (stretch) | ≤ 0.06 LSB | 0.0107 | 0.0089 | 0.0129 | met |
 | top plate's own parasitic, to VSS and substrate (reported) | reported | 66.5 fF | 66.5 fF | 66.5 fF |  |
 | model_agreement, model_sndr, yield_agreement |  |  |  |  | model not built |
-| logic_failures, logic_reset, logic slack and routing |  |  |  |  | logic bench and flow not built |
+| logic_failures, failed checks of the logic's self-checking testbench (5) | ≤ 0 | 0 |  |  | met, 3,206 conversions, 673,854 checks |
+| logic_reset, output bits unknown after reset in Icarus (5) | ≤ 0 | 0 |  |  | met, 478 checks |
+| logic slack and routing |  |  |  |  | flow not built |
 
 (1) The transient carries no device noise, so the SNDR holds quantization, distortion and decision errors but no thermal or comparator noise. Added to the 0.68 mV rms of quantization, the comparator's noise estimate of 0.10 to 0.18 mV rms would take under 0.3 dB off it. The model is to carry that noise.
 
@@ -104,7 +126,9 @@ Figures from `make check` on a clean clone of commit 140a570 (2026-12-21), with 
 
 (4) At ss_cold the last decision of the conversions at -1.14 V and +1.14 V went the wrong way, at ideal residues of +0.059 and -0.055 LSB (0.13 mV). Run 14 judged seven other inputs in a bench of their own and found none wrong.
 
-The stress rows hold every 1.8 V device of the switch, taken from the cell's netlist by `sar10.stress`. The planted switch fault (`tests/faults/bootstrap_bottom_plate_vss.patch`) is caught by `switch_sfdr` and by `switch_startup`, the planted driver fault (`tests/faults/dac_c8_pulldown_long.patch`) by `dac_settling`, and the planted layout fault (`tests/faults/cdac_top_lines_over_buses.patch`) by `weight_error_rss`. The sine record at ss_cold and ff_hot (`make sine-corners`), the crossing runs and production's one-pass trim are in the datasheet and in `doc/crossings.rst`.
+(5) From `signoff sim signoff/sar10.toml logic --corner tt`, run on its own and not part of run 16. Logic simulation has no corner, so both rows hold at tt alone.
+
+The stress rows hold every 1.8 V device of the switch, taken from the cell's netlist by `sar10.stress`. The planted switch fault (`tests/faults/bootstrap_bottom_plate_vss.patch`) is caught by `switch_sfdr` and by `switch_startup`, the planted driver fault (`tests/faults/dac_c8_pulldown_long.patch`) by `dac_settling`, and the planted layout fault (`tests/faults/cdac_top_lines_over_buses.patch`) by `weight_error_rss`. The planted logic fault (`tests/faults/logic_first_track_short.patch`) shortens the first track after reset or EN to five cycles. Applied to a copy of the project, it made the logic bench report 108,838 failed checks, and it has not yet been through a sign-off run. The sine record at ss_cold and ff_hot (`make sine-corners`), the crossing runs and production's one-pass trim are in the datasheet and in `doc/crossings.rst`.
 
 Every open item, with its reason, is in `signoff/pending`.
 
@@ -132,8 +156,8 @@ A converter bench runs at most half the cores' worth of ngspice processes, becau
 |---|---|
 | `cells/` | one subcircuit a block, and `sar10_core.spice`, the analog top with the wiring outside the array |
 | `layout/` | `sar10_cdac.tcl`, the Magic script that draws one side's array |
-| `rtl/` | `sar10_logic.sv` and its d_cosim wrapper `sar10_cosim.sv` |
-| `benches/` | ngspice decks, and the logic's SPICE wrapper with its bridges |
+| `rtl/` | `sar10_logic.sv`, its d_cosim wrapper `sar10_cosim.sv`, and `sar10_core_model.sv`, a behavioural view of the analog core for logic simulation |
+| `benches/` | ngspice decks, the logic's SPICE wrapper with its bridges, and the logic's Icarus testbenches with their script `logic.py` |
 | `sar10/` | Python: measurements, the tester's trim search, and the command benches |
 | `signoff/` | `sar10.toml` (the converter), `sar10_cdac.toml` (the drawn array), the copy of the locked limits, and `pending` |
 | `crossings/` | the configuration of the crossing runs, outside CI |
