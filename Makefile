@@ -4,7 +4,7 @@ RTL := rtl/sar10_logic.sv rtl/sar10_cosim.sv
 COSIM := build/rtl/sar10_cosim.so
 COSIM_WORK := build/rtl/work
 
-.PHONY: all cosim clean test check signoff sine sine-corners layout first-look trim-scan
+.PHONY: all cosim clean test check signoff sine sine-corners layout first-look trim-scan flow
 
 all: cosim
 
@@ -69,6 +69,11 @@ sine-corners: cosim layout
 	signoff sim signoff/sar10.toml adc_sine --corner ss_cold,ff_hot -j 2 --out build/sine_corners
 	@for corner in ss_cold ff_hot; do echo "$$corner codes:"; \
 		tr '\n' ' ' < build/sine_corners/spec/adc_sine/$$corner/adc_sine_record.txt; echo; done
+
+# The SAR logic through the stock OpenROAD flow on sky130hd, on one core, in
+# build/flow. It prints the logic_flow bench's figures.
+flow:
+	python3 flow/run.py
 
 # The DAC array drawn by Magic into build/layout. Magic's batch mode exits 0
 # after a script error, so its log is searched and the GDS must be new.
