@@ -25,6 +25,10 @@ The unit tests of the product code and of the logic through d_cosim (about half 
 
     make test
 
+The SAR logic through the stock OpenROAD flow on sky130hd, on one core in `build/flow` (190 s on commit de4283d). The sign-off's `logic_flow` bench runs the same script:
+
+    make flow
+
 The tests as CI runs them (unit tests, the layout, both sign-off configurations and the list of open items):
 
     make check
@@ -53,6 +57,7 @@ Longer records, outside CI:
 | Magic 8.3 with the kit's tech files | drawing and extracting the DAC array | no |
 | Netgen 1.5 | LVS of the array | no |
 | KLayout 0.30 | DRC of the array | no |
+| OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD 26Q2 and Yosys 0.69 (`read_slang` built in) | the logic's flow on sky130hd | no |
 | Icarus Verilog 13 | the logic's reset test, which is not built yet | no |
 | SKY130A under `$PDK_ROOT` (open_pdks 1.0.493, `sky130_fd_pr` afc63d29) | device models and the MIM generator | no |
 | `signoff` 1.6 | the sign-off (see below) | no |
@@ -94,7 +99,12 @@ Figures from `make check` on a clean clone of commit 140a570 (2026-12-21), with 
 | largest bit-weight error (stretch) | ≤ 0.06 LSB | 0.0107 | 0.0089 | 0.0129 | met |
 | top plate's own parasitic, to VSS and substrate (reported) | reported | 66.5 fF | 66.5 fF | 66.5 fF |  |
 | model_agreement, model_sndr, yield_agreement |  |  |  |  | model not built |
-| logic_failures, logic_reset, logic slack and routing |  |  |  |  | logic bench and flow not built |
+| logic_setup_slack, slow Liberty (ss, 1.60 V, 100 C), 5% derate (5) | ≥ 0 ns | 2.59 ns |  |  | met |
+| logic_hold_slack, fast Liberty (ff, 1.95 V, -40 C), 5% derate (5) | ≥ 0 ns | 0.29 ns |  |  | met |
+| logic_route_violations (5) | 0 | 0 |  |  | met |
+| logic power at 8 MHz, vectorless, fast Liberty (slow Liberty) | reported | 42.6 uW (30.2 uW) |  |  |  |
+| logic cells after the flow, fill excluded | reported | 246 |  |  |  |
+| logic_failures, logic_reset |  |  |  |  | logic bench not built |
 
 (1) The transient carries no device noise, so the SNDR holds quantization, distortion and decision errors but no thermal or comparator noise. Added to the 0.68 mV rms of quantization, the comparator's noise estimate of 0.10 to 0.18 mV rms would take under 0.3 dB off it. The model is to carry that noise.
 
@@ -103,6 +113,8 @@ Figures from `make check` on a clean clone of commit 140a570 (2026-12-21), with 
 (3) `.noise` at the pair's integration bias, an estimate (datasheet, Comparator noise).
 
 (4) At ss_cold the last decision of the conversions at -1.14 V and +1.14 V went the wrong way, at ideal residues of +0.059 and -0.055 LSB (0.13 mV). Run 14 judged seven other inputs in a bench of their own and found none wrong.
+
+(5) From `signoff sim signoff/sar10.toml logic_flow --corner tt` on commit de4283d, outside the clean-clone run. The flow times its own two Liberty corners, which the table shows under tt. The worst setup path is an UP output against its 5 ns budget. The comparator gate's latch borrows time, and OpenSTA reads zero slack at a latch that borrows, so `flow/run.py` judges it by the time left before it closes (37.5 ns).
 
 The stress rows hold every 1.8 V device of the switch, taken from the cell's netlist by `sar10.stress`. The planted switch fault (`tests/faults/bootstrap_bottom_plate_vss.patch`) is caught by `switch_sfdr` and by `switch_startup`, the planted driver fault (`tests/faults/dac_c8_pulldown_long.patch`) by `dac_settling`, and the planted layout fault (`tests/faults/cdac_top_lines_over_buses.patch`) by `weight_error_rss`. The sine record at ss_cold and ff_hot (`make sine-corners`), the crossing runs and production's one-pass trim are in the datasheet and in `doc/crossings.rst`.
 
@@ -124,6 +136,8 @@ The last clean-clone `.ci/run` (run 16, commit 140a570, empty HOME, nothing besi
 | switch_sfdr | 3 | 23 s | 62 s |
 | three planted faults of the converter | | | 208 s |
 
+The logic's flow came after run 16. Its bench took 187 s on one core on commit de4283d, and the script alone has taken from 190 s to 441 s on this machine, depending on its load.
+
 A converter bench runs at most half the cores' worth of ngspice processes, because more processes than cores cost CPU time as well as wall time. `doc/ci_runs.rst` keeps every run with its bench times.
 
 ## Layout of the repository
@@ -133,6 +147,7 @@ A converter bench runs at most half the cores' worth of ngspice processes, becau
 | `cells/` | one subcircuit a block, and `sar10_core.spice`, the analog top with the wiring outside the array |
 | `layout/` | `sar10_cdac.tcl`, the Magic script that draws one side's array |
 | `rtl/` | `sar10_logic.sv` and its d_cosim wrapper `sar10_cosim.sv` |
+| `flow/` | the logic's OpenROAD flow on sky130hd: `config.mk`, the constraints `sar10_logic.sdc`, `corner_checks.tcl` (every endpoint's path at the slow and fast corners) and `run.py`, which runs the flow and prints its figures |
 | `benches/` | ngspice decks, and the logic's SPICE wrapper with its bridges |
 | `sar10/` | Python: measurements, the tester's trim search, and the command benches |
 | `signoff/` | `sar10.toml` (the converter), `sar10_cdac.toml` (the drawn array), the copy of the locked limits, and `pending` |
