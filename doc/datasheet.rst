@@ -11,11 +11,23 @@ word on pins.
 Every figure below names the run that made it and says what was simulated. The
 DAC array is drawn, and every converter figure comes from the extracted array
 with the switch, drivers and comparator as schematics and estimated wiring
-outside the array. The block figures are from the schematics. No figure comes
-from the model, which is not built yet. The converter benches run at a solver
+outside the array. The block figures are from the schematics. Figures marked
+model come from ``sar10.model``, whose parameters are simulated in the same run
+at the same corner (see Model below). The converter benches run at a solver
 tolerance of reltol = 3e-4, because the default let the solver decide the
 comparator at ss_cold (design failure notes, "Converter: the solver decided the
 comparator at ss_cold").
+
+.. code-block:: text
+
+    VINP ─[bootsw]─┬─ TOPP ─────────┐                       TRIM[7:0]
+                   │  [cdac P]──B_P[8:0],BD_P──[dacdrv P]◄─┐    │
+                   │                                  UP,DN│    ▼
+                   │  [cdac N]──B_N[8:0],BD_N──[dacdrv N]◄─┤  [comp]─OUTP,OUTN─┐
+    VINN ─[bootsw]─┴─ TOPN ─────────┘                      │    ▲              │
+           ▲ SAMPLE                              UP/DN[8:0]│    │COMP_CLK      ▼
+           └──────────────────────── [sar10_logic] ◄───────┴────┴──── CLK, RST_N, EN
+                                            └─► DOUT[9:0], DONE, SAMPLE
 
 Pins
 ----
@@ -67,6 +79,38 @@ Pins
      - High while the inputs are tracked. Input channels may change only while
        it is low.
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Value
+     - Note
+   * - Analog supply VDD
+     - 1.7 to 1.9 V
+     - simulated at 1.7, 1.8 and 1.9 V
+   * - Temperature
+     - -40 to 85 C
+     - simulated at -40, 27 and 85 C
+   * - VREFP, VCM
+     - 1.2 V, 0.6 V
+     - from outside; the benches drive each through 10 ohm
+   * - Inputs VINP, VINN
+     - 0 to 1.2 V each, common mode VCM ± 50 mV
+     - the benches drive each through 50 ohm
+   * - Full scale
+     - ±1.2 V differential before attenuation, LSB 2.34 mV
+     - the coded range is about 2% narrower (Operation)
+   * - CLK
+     - 8 MHz, 16 cycles a conversion
+     - 500 kS/s; the benches use 1 ns edges
+   * - Process corners simulated
+     - tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C), ff_hot (ff, 1.9 V, 85 C)
+     - resistors and capacitors high at ss_cold and low at ff_hot
+
 Operation
 ---------
 
@@ -76,6 +120,19 @@ half of that cycle. In cycles 1 to 9 each rising edge registers a decision and
 moves the next capacitor, C8 first. At cycle 10 the tenth decision is
 registered, DOUT and DONE are updated, every bottom plate returns to VCM and
 SAMPLE rises. The inputs are then tracked for 750 ns.
+
+.. code-block:: text
+
+    cycle      15 | 0  | 1  | 2  | 3  | 4  | 5  | 6  | 7  | 8  | 9  | 10 | 11 ..15 | 0
+    CLK       _|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|_ ... _|‾‾|
+    SAMPLE    ‾‾‾‾|_______________________________________________________|‾‾‾‾‾‾‾‾‾‾‾|____
+    COMP_CLK  ________|‾|__|‾|__|‾|__|‾|__|‾|__|‾|__|‾|__|‾|__|‾|__|‾|__________________|‾
+    UP/DN          C8 set at 1, C7 at 2 ... C0 at 9, all cleared at 10
+    DONE      ___________________________________________________|‾‾‾‾|_______________
+    DOUT      ==== previous code ================================X== new code ========
+
+    decision k is made while COMP_CLK is high (the low half of CLK) and
+    registered at the next rising edge; the DAC settles in the high half
 
 After RST_N is released with EN high, or when EN rises, the converter tracks for
 six cycles before its first sampling instant, so the first DONE already carries
