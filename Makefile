@@ -107,3 +107,31 @@ crossings: layout
 	PYTHONPATH=. python3 crossings/summary.py build/signoff/sar10_crossings \
 		$$(( $$(date +%s) - start )) build/crossings || status=1; \
 	exit $$status
+
+# Records for the datasheet's plots, not part of check. Each target reruns only
+# what its plot needs and writes a CSV into doc/records that names the command,
+# the commit and the date; doc/plots.py reads them.
+.PHONY: delay-record drift-record records-plots
+
+# Decision time of the nominal comparator from 0.1 to 50 mV at the three corners, one core
+DELAY_SIM := signoff sim signoff/sar10.toml comparator_overdrive --corner ss_cold,tt,ff_hot -j 1 --out build/delay_record
+
+delay-record:
+	$(DELAY_SIM)
+	python3 -m sar10.records overdrive build/delay_record doc/records/comparator_overdrive.csv \
+		"make delay-record ($(DELAY_SIM))"
+
+# One-pass trim at 27 C and 1.8 V held at -40 C and 85 C, over the crossing
+# configuration's samples at each process corner, on two cores
+DRIFT_SAMPLES ?= 3
+DRIFT_SIM := SAR10_DRIFT_CONDITIONS=cold,hot signoff sim crossings/sar10_crossings.toml trim_drift \
+	--corner trim_tt,trim_ss,trim_ff --samples $(DRIFT_SAMPLES) -j 2 --out build/drift_record
+
+drift-record:
+	$(DRIFT_SIM)
+	python3 -m sar10.records drift build/drift_record doc/records/trim_drift.csv \
+		"make drift-record ($(DRIFT_SIM))"
+
+# The plots of the recorded trim scans and of the two records above
+records-plots:
+	python3 doc/plots.py --records

@@ -20,6 +20,9 @@ CONDITIONS = {
     "high_supply": (TRIM_TEMP, 1.9),
 }
 
+# make drift-record runs only the conditions that the datasheet's plot needs
+CONDITIONS_VARIABLE = "SAR10_DRIFT_CONDITIONS"
+
 # First bracket around the trimmed threshold. A word taken at one sign-off corner
 # left up to 12.7 mV at another, and a threshold outside the bracket is searched
 # again over the whole span.
@@ -43,6 +46,18 @@ def condition_header(text, temp, vdd):
         if count != 1:
             raise SimulationError(f"the header sets the {name} {count} times, expected once")
     return text
+
+
+def chosen_conditions(names):
+    """Every condition, or those of a comma-separated list of their names."""
+    if not names:
+        return dict(CONDITIONS)
+    chosen = [name.strip() for name in names.split(",")]
+    unknown = [name for name in chosen if name not in CONDITIONS]
+    if unknown or len(set(chosen)) != len(chosen):
+        raise ValueError(f"{CONDITIONS_VARIABLE} is {names!r}; give each of {', '.join(CONDITIONS)} "
+                         f"at most once, with commas between them")
+    return {name: CONDITIONS[name] for name in chosen}
 
 
 def drift_figures(trimmed, held):
@@ -81,6 +96,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     vcm = float(os.environ["SIGNOFF_VCM"])
     seed = int(os.environ["SIGNOFF_SEED"])
+    conditions = chosen_conditions(os.environ.get(CONDITIONS_VARIABLE, ""))
     if (temp, vdd) != (TRIM_TEMP, TRIM_VDD):
         raise SimulationError(f"the corner is at {temp:g} C and {vdd:g} V, the trim is at "
                               f"{TRIM_TEMP:g} C and {TRIM_VDD:g} V")
@@ -94,7 +110,7 @@ def main():
             f"{repeat * 1e3:+.4f} mV in a fresh process: the mismatch sample is not the same")
     held = {name: held_threshold(header, netlist, folder, outcome.word, outcome.residual,
                                  condition_temp, condition_vdd, vcm, f"trim_drift_{name}")
-            for name, (condition_temp, condition_vdd) in CONDITIONS.items()}
+            for name, (condition_temp, condition_vdd) in conditions.items()}
     residual_max, residual_where, drift_max, drift_where = drift_figures(outcome.residual, held)
 
     print(f"trim_word = {outcome.word}")
