@@ -119,7 +119,7 @@ DELAY_SIM := signoff sim signoff/sar10.toml comparator_overdrive --corner ss_col
 delay-record:
 	$(DELAY_SIM)
 	python3 -m sar10.records overdrive build/delay_record doc/records/comparator_overdrive.csv \
-		"make delay-record ($(DELAY_SIM))"
+		"make delay-record" "$(DELAY_SIM)"
 
 # One-pass trim at 27 C and 1.8 V held at -40 C and 85 C, over the crossing
 # configuration's samples at each process corner, on two cores
@@ -130,7 +130,7 @@ DRIFT_SIM := SAR10_DRIFT_CONDITIONS=cold,hot signoff sim crossings/sar10_crossin
 drift-record:
 	$(DRIFT_SIM)
 	python3 -m sar10.records drift build/drift_record doc/records/trim_drift.csv \
-		"make drift-record ($(DRIFT_SIM))"
+		"make drift-record" "$(DRIFT_SIM)"
 
 # The plots of the recorded trim scans and of the two records above
 records-plots:
