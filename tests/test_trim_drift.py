@@ -3,7 +3,7 @@ import math
 import pytest
 
 from sar10.comparator_trim import SimulationError
-from sar10.trim_drift import condition_header, drift_figures
+from sar10.trim_drift import chosen_conditions, condition_header, drift_figures
 
 HEADER = """* run at tt, 1.8 V, 27 C
 .option seed=3
@@ -71,3 +71,14 @@ def test_missing_or_garbled_residuals_fail(held):
 def test_garbled_trimmed_residual_fails():
     with pytest.raises(ValueError):
         drift_figures(math.inf, {"cold": 0.1e-3})
+
+
+def test_every_condition_runs_unless_some_are_named():
+    assert list(chosen_conditions("")) == ["cold", "hot", "low_supply", "high_supply"]
+    assert chosen_conditions("cold, hot") == {"cold": (-40.0, 1.8), "hot": (85.0, 1.8)}
+
+
+@pytest.mark.parametrize("names", ["cold,warm", "cold,cold", "cold,", ","])
+def test_unknown_or_repeated_condition_fails(names):
+    with pytest.raises(ValueError, match="SAR10_DRIFT_CONDITIONS"):
+        chosen_conditions(names)
