@@ -153,14 +153,15 @@ def overdrive_rows(folder):
 
 
 def drift_rows(folder):
-    """One row a die. A run folder below the corner is the sample; a corner without one is sample 1."""
+    """One row a die, from run folders that signoff names CORNER_sample_N."""
     rows = []
     for parts, log in run_logs(folder, "trim_drift", "command.log").items():
-        corner = parts[0]
+        match = re.fullmatch(r"(\w+?)_sample_(\d+)", "/".join(parts))
+        if not match:
+            raise RecordError(f"{log}: the run folder names no corner and sample")
+        corner, sample = match.group(1), int(match.group(2))
         if corner not in DRIFT_PROCESSES:
             raise RecordError(f"{log}: corner {corner} is none of {', '.join(DRIFT_PROCESSES)}")
-        digits = re.findall(r"\d+", "/".join(parts[1:]))
-        sample = int(digits[-1]) if digits else 1
         figures = printed_figures(log)
         absent = [name for name in DRIFT_FIGURES.values() if name not in figures]
         if absent:

@@ -150,7 +150,7 @@ def test_figure_printed_twice_fails(tmp_path):
 
 
 def drift_run(folder, corner, sample, figures):
-    run = folder / "spec" / "trim_drift" / corner / f"sample_{sample}"
+    run = folder / "spec" / "trim_drift" / f"{corner}_sample_{sample}"
     run.mkdir(parents=True)
     (run / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
@@ -177,6 +177,14 @@ def test_drift_run_without_the_cold_figure_fails(tmp_path):
 def test_drift_run_at_another_corner_fails(tmp_path):
     drift_run(tmp_path, "slow_cold", 1, FIGURES)
     with pytest.raises(RecordError, match="corner slow_cold"):
+        records.drift_rows(tmp_path)
+
+
+def test_drift_run_without_a_sample_fails(tmp_path):
+    run = tmp_path / "spec" / "trim_drift" / "trim_tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in FIGURES.items()))
+    with pytest.raises(RecordError, match="names no corner and sample"):
         records.drift_rows(tmp_path)
 
 
