@@ -1,14 +1,15 @@
 Sizing
 ======
 
-Four numbers size the analog core: the array's capacitance, set by kT/C at
-85 C, the unit capacitor, which random mismatch would allow far smaller than the
-kit's generator draws it, the comparator's input pair, whose area sets the
-untrimmed offset that the trim range must cover, and the sampling switch, whose
-on-resistance must let the top plate settle within the track phase. Each number
-below says where it comes from: a run (run 16 is the clean-clone ``make check``
-of commit 140a570 in ``doc/ci_runs.rst``), the kit's model files under
-``$PDK_ROOT/sky130A/libs.tech/combined/continuous``, or a cell netlist.
+Four choices size the analog core. kT/C at 85 C sets the array's capacitance.
+Random mismatch would allow a far smaller unit capacitor than the kit's
+generator draws, so the generator and kT/C set the unit. The area of the
+comparator's input pair sets the untrimmed offset that the trim range must
+cover, and the sampling switch must let the top plate settle within the track
+phase. Every number below names its source, which is a run, the kit's model
+files under ``$PDK_ROOT/sky130A/libs.tech/combined/continuous``, or a cell
+netlist. Run 16 is the clean-clone ``make check`` of commit 140a570 in
+``doc/ci_runs.rst``.
 
 Array capacitance from kT/C
 ---------------------------
@@ -59,8 +60,8 @@ largest at 85 C with the capacitors at their low corner, which is ff_hot.
 
 The noise budget (SAR10 architecture, Budgets) allows 0.05 mV rms for kT/C, so
 the array must hold at least 2kT/(0.05 mV)² = 3.96 pF a side at 85 C, about
-7.7 fF a unit. The drawn array gives 47.8 uV at ff_hot against those 50 uV. Added to the 0.677 mV rms of quantization,
-47.8 uV takes 0.02 dB off the SNR.
+7.7 fF a unit. The drawn array gives 47.8 uV at ff_hot against those 50 uV.
+Added to the 0.677 mV rms of quantization, 47.8 uV takes 0.02 dB off the SNR.
 
 Unit capacitor from the DNL yield
 ---------------------------------
@@ -68,7 +69,7 @@ Unit capacitor from the DNL yield
 The kit gives a ``cap_mim_m3_1`` a relative sigma of ``sw_mm_cmim``/sqrt(wc·lc·mult),
 with ``sw_mm_cmim`` = 4.7e-3 (the relative sigma of 1 um², in
 ``models_global.spice``) and wc = w + 0.15 um. A 2 x 2 um unit has
-σ_u = 0.219%. One unit on each side moves the differential code by 1 LSB (half a
+σ_u = 0.219%. One unit on each side moves the differential code by 1 LSB (half an
 LSB from each side), so in LSB σ_u = 0.00219 LSB.
 
 In merged-capacitor switching the code width at the carry into bit k is
@@ -184,7 +185,7 @@ sigma sqrt(2)·A/sqrt(W·L) (Pelgrom). The sizes are those of
      - ``nfet_01v8``
      - 2/0.5 um
      - 1 um²
-     - 3.356 mV·um x 1.285
+     - 3.356 mV·um × 1.285
      - 6.10 mV
 
 The pair's ΔVT appears at the input as it is, so the pair alone gives an offset
