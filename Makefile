@@ -113,7 +113,8 @@ crossings: layout
 # the commit and the date; doc/plots.py reads them.
 .PHONY: delay-record drift-record records-plots
 
-# Decision time of the nominal comparator from 0.1 to 50 mV at the three corners, one core
+# Decision time of the nominal comparator from 0.1 to 50 mV at the three corners,
+# 338 to 417 s on one core
 DELAY_SIM := signoff sim signoff/sar10.toml comparator_overdrive --corner ss_cold,tt,ff_hot -j 1 --out build/delay_record
 
 delay-record:
@@ -122,7 +123,7 @@ delay-record:
 		"make delay-record" "$(DELAY_SIM)"
 
 # One-pass trim at 27 C and 1.8 V held at -40 C and 85 C, over the crossing
-# configuration's samples at each process corner, on two cores
+# configuration's samples at each process corner, about four minutes on two cores
 DRIFT_SAMPLES ?= 3
 DRIFT_SIM := SAR10_DRIFT_CONDITIONS=cold,hot signoff sim crossings/sar10_crossings.toml trim_drift \
 	--corner trim_tt,trim_ss,trim_ff --samples $(DRIFT_SAMPLES) -j 2 --out build/drift_record
