@@ -331,3 +331,80 @@ The sine and the search at tt are the two long chains, 51 and 31 minutes, and
 the other benches fill the second core beside them. The 7 minutes left are
 less than the model, the logic's bench and its flow will take, so those must
 come with cuts of their own.
+
+Run 17 ran bbac6e4 the same way, with the model, the logic's bench and its flow
+in the sign-off, and ``FLOW_HOME`` passed through for the flow. It passed in
+5,169 s (86 minutes; the sign-offs 5,111 s) with 165 CPU-minutes in the
+sign-off runs, so within the budget of 90 minutes by 4 minutes. Every figure of
+run 16 came out the same, value for value, and the five planted faults of
+``signoff/sar10.toml`` and the array's fault were caught. Bench times, from the
+run's own table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - adc_dc (at tt the search after the DC run, and a steps run at each corner)
+     - 3
+     - 1,331 s
+     - 2,390 s
+   * - adc_sine (four parts, one after another)
+     - 1
+     - 2,362 s
+     - 2,362 s
+   * - comparator_trim
+     - 60
+     - 38 s
+     - 1,528 s
+   * - model (ten samples at each corner and the nominal run at tt)
+     - 31
+     - 62 s
+     - 1,420 s
+   * - comparator_trim_dac
+     - 3
+     - 296 s
+     - 831 s
+   * - comparator_delay
+     - 3
+     - 178 s
+     - 510 s
+   * - logic_flow
+     - 1
+     - 203 s
+     - 203 s
+   * - switch_startup
+     - 3
+     - 66 s
+     - 173 s
+   * - dac_settling
+     - 3
+     - 46 s
+     - 130 s
+   * - switch_sfdr
+     - 3
+     - 23 s
+     - 66 s
+   * - logic
+     - 1
+     - 7 s
+     - 7 s
+   * - model_yield
+     - 1
+     - 4 s
+     - 4 s
+   * - the five planted faults of the converter and the logic
+     -
+     -
+     - 216 s
+
+The same sine record took 2,362 s here and 3,081 s in run 16, and the search at
+tt 1,331 s against 1,839 s, with the same decks and the same results. The
+machine was faster on this day, not the benches, so the 4 minutes left are no
+margin: had every bench slowed as the sine did (1.30 times), the run would have
+taken about 112 minutes, within CI's 120-minute stop but beyond the budget. The
+model's 31 runs are the new cost (about 45 s each on one idle core, of which
+about 18 s is ngspice instantiating the core's devices in the steps run and the
+rest the comparator's search and noise estimate).

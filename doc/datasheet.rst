@@ -123,16 +123,19 @@ SAMPLE rises. The inputs are then tracked for 750 ns.
 
 .. code-block:: text
 
-    cycle      15 | 0  | 1  | 2  | 3  | 4  | 5  | 6  | 7  | 8  | 9  | 10 | 11 ..15 | 0
-    CLK       _|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|_ ... _|‾‾|
-    SAMPLE    ‾‾‾‾|_______________________________________________________|‾‾‾‾‾‾‾‾‾‾‾|____
-    COMP_CLK  ________|‾|__|‾|__|‾|__|‾|__|‾|__|‾|__|‾|__|‾|__|‾|__|‾|__________________|‾
-    UP/DN          C8 set at 1, C7 at 2 ... C0 at 9, all cleared at 10
-    DONE      ___________________________________________________|‾‾‾‾|_______________
-    DOUT      ==== previous code ================================X== new code ========
+    cycle    14  15  0   1   2   3   4   5   6   7   8   9   10  11  12  
+    CLK      ‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__
+    SAMPLE   ‾‾‾‾‾‾‾‾________________________________________‾‾‾‾‾‾‾‾‾‾‾‾
+    COMP_CLK __________‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾____________
+    UP/DN    ------------====================================------------
+    DONE     ________________________________________________‾‾‾‾________
+    DOUT     ================================================X===========
 
-    decision k is made while COMP_CLK is high (the low half of CLK) and
-    registered at the next rising edge; the DAC settles in the high half
+UP and DN move one capacitor in each of cycles 1 to 9 and are all cleared at
+cycle 10. COMP_CLK is the low half of CLK in cycles 0 to 9, and the decision
+made there is registered at the next rising edge, so the DAC settles in the
+high half. DOUT changes at the rising edge of cycle 10 (X) and holds until the
+next conversion's cycle 10.
 
 After RST_N is released with EN high, or when EN rises, the converter tracks for
 six cycles before its first sampling instant, so the first DONE already carries
@@ -312,16 +315,19 @@ does not follow I/gm is later work.
 Results
 -------
 
-Figures from ``make check`` on a clean clone of commit 140a570 (4,963 s pinned to two cores, run 16 of ``doc/ci_runs.rst``),
-at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C).
+Figures from ``make check`` on a clean clone of commit bbac6e4 (5,169 s pinned
+to two cores, run 17 of ``doc/ci_runs.rst``), at tt (1.8 V, 27 C), ss_cold (ss,
+1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). Every figure that run 16 also gave
+came out the same, value for value.
 Converter figures come from the whole converter with the logic in the loop, the
 array extracted and the other blocks as schematics. Block figures are from the
 schematics, and the array's own from its extraction. The transients carry no
 device noise. The run names each bench: ``adc_sine``, ``adc_dc`` and
 ``dac_settling`` for the converter, ``comparator_trim``,
 ``comparator_trim_dac`` and ``comparator_delay`` for the comparator,
-``switch_sfdr`` and ``switch_startup`` for the switch, and ``cdac_weights`` of
-``signoff/sar10_cdac.toml`` for the array.
+``switch_sfdr`` and ``switch_startup`` for the switch, ``cdac_weights`` of
+``signoff/sar10_cdac.toml`` for the array, ``model`` and ``model_yield`` for the
+model, and ``logic`` and ``logic_flow`` for the SAR logic.
 
 .. list-table::
    :header-rows: 1
@@ -472,20 +478,109 @@ device noise. The run names each bench: ``adc_sine``, ``adc_dc`` and
      - 66.5 fF
      - 66.5 fF
      - 66.5 fF
-   * - model_agreement, model_sndr, yield_agreement
+   * - model_agreement, model's codes against the transistors' for the eight DC inputs (model, extracted array)
+     - ≤ 1 LSB
+     - 0
+     - 0
+     - 1
+   * - model_sndr, worst of 10 mismatch samples (model)
+     - ≥ 56 dB
+     - 61.38 dB
+     - 61.40 dB
+     - 61.19 dB
+   * - model_sndr_stretch, the same (stretch)
+     - ≥ 59 dB
+     - 61.38 dB
+     - 61.40 dB
+     - 61.19 dB
+   * - model_weight_error, the core's largest bit-weight error from the model's steps, nominal (project row)
+     - ≤ 0.06 LSB
+     - 0.0103 LSB
      -
      -
+   * - yield_agreement, closed form against the model's Monte Carlo (model)
+     - ≤ 2 pp
+     - 0.50 pp
      -
      -
-   * - logic_failures, logic_reset, logic slack and routing
+   * - dnl_yield, 1,000 model dies at the drawn unit (stretch)
+     - ≥ 99%
+     - 100%
      -
      -
+   * - logic_failures, failed checks of the self-checking testbench (3,206 conversions)
+     - 0
+     - 0
+     -
+     -
+   * - logic_reset, output bits unknown after reset in Icarus
+     - 0
+     - 0
+     -
+     -
+   * - logic_setup_slack, slow Liberty (ss, 1.60 V, 100 C), 5% derate (4)
+     - ≥ 0 ns
+     - 2.59 ns
+     -
+     -
+   * - logic_hold_slack, fast Liberty (ff, 1.95 V, -40 C), 5% derate (4)
+     - ≥ 0 ns
+     - 0.29 ns
+     -
+     -
+   * - logic_route_violations
+     - 0
+     - 0
      -
      -
 
-(1) Added to the 0.68 mV rms of quantization, the comparator's noise estimate of
-0.10 to 0.18 mV rms would take under 0.3 dB off the noise-free SNDR. (2) Analog
-supply and references, logic excluded. (3) An estimate, see below.
+(1) The transients carry no device noise. The model carries the comparator's
+noise estimate and kT/C, which take 0.2 to 0.5 dB off an ideal quantizer at the
+converter's gain (Model below). (2) Analog supply and references, logic
+excluded. (3) An estimate, see below. (4) The flow times its own two Liberty
+corners, shown under tt. The comparator gate's latch borrows time, and OpenSTA
+reads zero slack at a borrowing latch, so ``flow/run.py`` judges it by the time
+left before it closes (37.5 ns). The worst setup path is an UP output against
+its 5 ns budget.
+
+Power
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 20 25
+
+   * - Part
+     - Power at 500 kS/s
+     - Source
+   * - Analog supply VDD (switches, comparator, drivers)
+     - 7.02 uW
+     - ``adc_sine``, tt, transistors
+   * - Reference VREFP
+     - 2.04 uW
+     - ``adc_sine``, tt, transistors
+   * - Reference VCM (absorbs on average, counted as zero)
+     - 0
+     - ``adc_sine``, tt, transistors
+   * - Analog and references (analog_power, limit 200 uW)
+     - 9.06 uW
+     - ``adc_sine``, tt, transistors
+   * - Array's reference switching energy, 2.24 pJ a conversion
+     - 1.12 uW
+     - ``model``, tt
+   * - Logic at 8 MHz, vectorless, fast Liberty (slow Liberty)
+     - 42.6 uW (30.2 uW)
+     - ``logic_flow``, an estimate
+   * - Whole macro, with the logic at the fast Liberty
+     - 51.7 uW
+     -
+
+The logic dominates the macro's power: its clock tree and registers run at
+8 MHz for every conversion, against an analog core that switches a few
+picojoules. The flow's figure is vectorless and so an estimate. With the
+model's worst SNDR of 61.19 dB (ff_hot, ENOB 9.87) the Walden figure of merit
+P/(2^ENOB · fs) is 110 fJ a conversion step for the whole macro, 84 fJ with the
+slow Liberty's logic power, and 19 fJ for the analog part alone.
 
 The sine record at the other corners runs outside CI (``make sine-corners``,
 the runs of ``signoff sim signoff/sar10.toml adc_sine`` at ss_cold and ff_hot on
@@ -580,6 +675,166 @@ threshold within 50 uV, so its steps are within 0.1 mV: its 0.68, 0.41 and 0.88
 mV in the clean-clone run of 483dbca lie within that of the scan's 0.641, 0.397
 and 0.875 mV.
 
+Model
+-----
+
+``sar10.model`` is the converter's behavioural model. It holds both arrays'
+top-plate steps for each capacitor and each direction (UP to VREFP, DN to
+ground on the P side, the reverse on the N side), the comparator's offset and
+input-referred noise, the kT/C of the two sampled plates and the top plate's
+capacitance. A conversion is the successive approximation itself: the
+differential residue starts at the input plus a kT/C draw, and each of the ten
+decisions compares it with the offset plus a fresh noise draw and adds the
+step of the capacitor that the decision moves. Code transitions, DNL and the
+merged-switching energy of every code follow from the same steps.
+
+Every parameter is simulated in the run that uses it, at its corner and with
+its sample's seed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - How it is taken
+   * - Steps
+     - ``sar10.model_parameters`` runs ``sar10_core`` with the extracted array,
+       the switch in hold and the comparator in reset, so that the switch, the
+       comparator input and the wiring load the plates. The plates start at VCM
+       and float. A first pass moves C8 with UP and each smaller capacitor with
+       DN, a second pass the other way round, so the plates close in on VCM as
+       in a conversion. Each step is read against the window before it.
+   * - Top-plate capacitance
+     - A 20 fC charge pulse onto each floating plate at the end of the same run.
+   * - Offset
+     - The tester's search on the comparator alone (``sar10.trim``), and the
+       threshold left at the word found.
+   * - Comparator noise
+     - The ``.noise`` estimate of the comparator at its integration bias, on
+       nominal devices (Comparator noise below). An estimate.
+   * - kT/C
+     - sqrt(2kT/C) from the measured plate capacitance and the corner's
+       temperature.
+
+The figures below come from run 17 (the clean-clone ``make check`` of commit
+bbac6e4, ``doc/ci_runs.rst``): ten mismatch samples at each corner, each its own
+``model`` run. Steps, capacitance and noise are simulated (extracted array,
+schematic core). SNDR, DNL, INL and energy are the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model, 10 samples)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain Ctot/(Ctot + Cp), from the steps
+     - 0.9798
+     - 0.9826
+     - 0.9764
+   * - Top-plate capacitance a side
+     - 5.23 pF
+     - 6.26 pF
+     - 4.34 pF
+   * - kT/C, differential
+     - 39.8 uV
+     - 32.1 uV
+     - 47.7 uV
+   * - Comparator noise (``.noise`` estimate)
+     - 0.141 mV
+     - 0.100 mV
+     - 0.182 mV
+   * - Offset left at the tester's word, largest
+     - 0.31 mV
+     - 0.16 mV
+     - 0.30 mV
+   * - Largest bit-weight error, mismatch included
+     - 0.029 LSB
+     - 0.028 LSB
+     - 0.032 LSB
+   * - SNDR, 8192 samples of a -0.5 dBFS sine at 242 kHz (model_sndr)
+     - 61.38 to 61.46 dB
+     - 61.40 to 61.46 dB
+     - 61.19 to 61.27 dB
+   * - DNL, ramp histogram of 32 hits a code with noise, largest
+     - 0.21 LSB
+     - 0.17 LSB
+     - 0.23 LSB
+   * - INL, the same histogram, largest
+     - 0.19 LSB
+     - 0.21 LSB
+     - 0.21 LSB
+   * - Reference switching energy a conversion (VREFP)
+     - 2.24 pJ
+     - 2.69 pJ
+     - 1.85 pJ
+
+The histogram's DNL and INL hold the statistics of 32 hits a code and the
+comparator's noise. The noiseless transfer on the nominal steps has a DNL of
+0.017 LSB and an INL of 0.031 LSB (``model_linearity.png``). The SNDR sits 0.2 to
+0.5 dB below an ideal quantizer at the same gain (61.64 dB at tt, 61.67 dB at
+ff_hot), which is the comparator's noise and kT/C. The steps' own errors cost
+less than 0.05 dB: the noiseless model on the nominal steps at tt gives
+61.65 dB.
+
+The model's reference energy, 2.24 pJ a conversion at tt, is 1.12 uW at
+500 kS/s. ``adc_sine`` measured 2.04 uW from VREFP in the same run. The model
+counts only the charge that the array's coupling capacitance draws, so the
+difference, about 0.9 uW, is the bottom plates' and buses' capacitance to
+substrate and the drivers' switching, which the model leaves out.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``adc_dc`` builds the model from a steps run of its own, with the comparator's
+offset at the word it searched, and converts its eight DC inputs with both. In
+run 17 the codes agree exactly at tt and ss_cold. At ff_hot the model reads one
+code further out at -1.14 V and at +1.14 V (13 and 1010 against 14 and 1009),
+which is within ``model_agreement``'s 1 LSB. The transistors' coded range at
+ff_hot is 2.3465 V against the model's 2.3434 V, a difference of 0.13% that the
+model does not carry. The model holds nothing of the switch's sampling or of
+the hold phase, and the steps run keeps the input and the plates at VCM, so an
+effect that follows the input, such as a leak of the held plates at 85 C, does
+not show in it. That has not been measured.
+
+Yield
+~~~~~
+
+``model_yield`` compares the closed-form DNL yield (Sizing below) with the
+model's own Monte Carlo: each die draws every unit of both arrays, and its DNL
+comes from the code transitions of the model's successive approximation, not
+from the closed form's widths. 10,000 dies at each unit sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit sigma
+     - Closed form
+     - Monte Carlo
+   * - 3.318%
+     - 50.0%
+     - 49.76%
+   * - 2.569%
+     - 70.0%
+     - 70.50%
+   * - 1.821%
+     - 90.0%
+     - 89.89%
+   * - 1.210%
+     - 99.0%
+     - 99.13%
+   * - 0.950%
+     - 99.9%
+     - 99.90%
+
+The largest gap is 0.50 percentage points (``yield_agreement``, limit 2). At
+the drawn unit, whose sigma the kit's own expression gives as 0.219% for the
+2 x 2 um units that the extracted netlist holds, all of 1,000 model dies have
+every DNL within 0.5 LSB (``dnl_yield``, stretch, at least 99%).
+
+.. include:: sizing.rst
+
 Layout
 ------
 
@@ -625,11 +880,31 @@ The picture is generated by ``doc/layout_picture.py`` from the layout that
 Plots
 -----
 
-The spectrum and the DC transfer are generated by ``doc/plots.py`` from the
-records of the clean-clone run of 483dbca, run 14 (``python3 doc/plots.py
-build/signoff/sar10 "make check on a clean clone of 483dbca, extracted
-array"``). Run 16 gave the same 64 sine codes and eight DC codes at tt.
+The spectrum and the DC transfer are generated by ``doc/plots.py``, and the
+model's curves by ``doc/model_plots.py``, from the records of run 17
+(``python3 doc/plots.py build/signoff/sar10 "make check on a clean clone of
+bbac6e4 (run 17), extracted array"`` and ``python3 doc/model_plots.py
+build/signoff/sar10 "make check on a clean clone of bbac6e4 (run 17), nominal
+tt"``). The model's curves use the nominal run of ``model`` at tt. The
+comparator's curves are generated by ``python3 doc/plots.py --records`` from
+``doc/records/`` and the trim scans in ``tests/cases/``, each naming its run in
+its caption.
 
 .. image:: sine_spectrum.png
 
 .. image:: dc_transfer.png
+
+.. image:: model_linearity.png
+
+The model holds no sampler dynamics, so the input frequency moves its SNDR
+nothing; the transistors' figure at 242 kHz is ``conversion_sndr``.
+
+.. image:: model_sndr_level.png
+
+.. image:: trim_offset.png
+
+.. image:: decision_time.png
+
+The drift plot shows the 16 dies of the one-pass trim table above.
+
+.. image:: trim_drift.png

@@ -220,8 +220,10 @@ stands in ``signoff/pending`` until it has one.
        clean-clone run pinned to two cores within 90 minutes. The run of
        0233a8c was stopped after 104 minutes, with the sine past its 40-minute
        limit, and that of cdc8c14 after 40 minutes, with six converter
-       processes on the two cores. The run of 140a570 passed in 83 minutes
-       (runs 13, 15 and 16 of ``doc/ci_runs.rst``).
+       processes on the two cores. The run of 140a570 passed in 83 minutes,
+       and that of bbac6e4, with the model's 31 runs, the logic's bench and
+       its flow added, in 86 minutes on a faster day, with 4 minutes left
+       (runs 13, 15, 16 and 17 of ``doc/ci_runs.rst``).
    * - R18
      - The first command ran 24 minutes and printed nothing until the end, and
        the README had no prerequisites, wrong commit names and no licence.

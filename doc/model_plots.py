@@ -48,7 +48,7 @@ def linearity(run, label):
     axes[1].set_xlabel("code")
     figure.text(0.01, 0.01, label, fontsize=7)
     figure.tight_layout()
-    figure.savefig(DOC / "model_linearity.png")
+    figure.savefig(DOC / "model_linearity.png", dpi=80)
     plt.close(figure)
 
 

@@ -1,5 +1,5 @@
 Sizing
-======
+------
 
 Four choices size the analog core. kT/C at 85 C sets the array's capacitance.
 Random mismatch would allow a far smaller unit capacitor than the kit's
@@ -12,7 +12,7 @@ netlist. Run 16 is the clean-clone ``make check`` of commit 140a570 in
 ``doc/ci_runs.rst``.
 
 Array capacitance from kT/C
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each side samples its input onto its top plate, which holds the array (Ctot) and
 the parasitic Cp of the switch, the comparator input and the wiring. Every
@@ -64,7 +64,7 @@ the array must hold at least 2kT/(0.05 mV)² = 3.96 pF a side at 85 C, about
 Added to the 0.677 mV rms of quantization, 47.8 uV takes 0.02 dB off the SNR.
 
 Unit capacitor from the DNL yield
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kit gives a ``cap_mim_m3_1`` a relative sigma of ``sw_mm_cmim``/sqrt(wc·lc·mult),
 with ``sw_mm_cmim`` = 4.7e-3 (the relative sigma of 1 um², in
@@ -147,7 +147,7 @@ two set the unit, and the parasitic ratio Cp/Ctot, which a smaller unit would
 raise, keeps it no smaller.
 
 Comparator offset from the devices' area
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kit adds a threshold shift of ``sw_mm_vth0_<device>``/sqrt(l·w·mult) times a
 unit normal draw to every device (``delvto`` in ``models_fet.spice``, l and w in
@@ -205,7 +205,7 @@ resolve it. Either figure sits well inside the 8 mV limit, and the smallest
 one-sided trim range, 37.0 mV at ss_cold, covers 6.8 times the pair's 5.44 mV.
 
 Switch on-resistance from settling
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In track the top plate follows the input through the switch. The worst step on
 one side is the whole input range, 1.2 V, after a channel change or a

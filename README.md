@@ -33,6 +33,10 @@ The SAR logic through the stock OpenROAD flow on sky130hd, on one core in `build
 
     make flow
 
+The converter's model at one corner, with its parameters simulated on the extracted array at the corner (about 45 s on one core, after `make cosim layout`):
+
+    signoff sim signoff/sar10.toml model --corner tt --samples 0
+
 The tests as CI runs them (unit tests, the layout, both sign-off configurations and the list of open items):
 
     make check
@@ -46,8 +50,11 @@ Longer records, outside CI:
 | `make trim-scan` | every one of the 254 adjacent trim steps at the three corners, about an hour on three cores (results in the datasheet) |
 | `make crossings` | the block benches at the crossings of the supply and temperature ranges, the one-pass trim drift and the 1 ms EN-low run |
 | `make layout` | the DAC array into `build/layout/` |
+| `make delay-record` | decision time against overdrive at the three corners into `doc/records/` (about 6 minutes on one core) |
+| `make drift-record` | the one-pass trim held at -40 C and 85 C into `doc/records/`; it stops at present (`signoff/pending`) |
+| `make records-plots` | the datasheet's plots of the trim scans, decision time and trim drift from `doc/records/` |
 
-`.ci/run` installs make, a C++ compiler and patch from Debian's packages where they are missing, and pytest and NumPy from PyPI, and then calls `make check`. Everything else in the table below must already be on the machine, and `.ci/run` stops with a one-line message when ngspice, Verilator, Magic, Netgen, KLayout or signoff is missing.
+`.ci/run` installs make, a C++ compiler and patch from Debian's packages where they are missing, and pytest and NumPy from PyPI, and then calls `make check`. Everything else in the table below must already be on the machine, and `.ci/run` stops with a one-line message when ngspice, Verilator, Icarus, Magic, Netgen, KLayout, OpenROAD, Yosys or signoff is missing, or when `FLOW_HOME` does not point at the OpenROAD flow scripts.
 
 ## Logic simulation
 
@@ -71,7 +78,7 @@ The testbench `benches/sar10_logic_tb.sv` runs the logic at 8 MHz with the model
 |---|---|---|
 | GNU make, a C++ compiler (g++ 12), patch | the build, Verilator's model of the logic, the planted faults | yes, from Debian |
 | Python 3.11 with NumPy and pytest | measurement code, command benches and tests | NumPy and pytest, from PyPI |
-| matplotlib | `doc/plots.py` only | no |
+| matplotlib | `doc/plots.py` and `doc/model_plots.py` only | no |
 | ngspice 45 with XSPICE and d_cosim | every simulation | no |
 | Verilator 5 | the SAR logic inside ngspice (`ngspice vlnggen`) | no |
 | Magic 8.3 with the kit's tech files | drawing and extracting the DAC array | no |
@@ -86,7 +93,7 @@ The sign-off is `signoff`, a tool that the project needs on the machine (it is n
 
 ## Results
 
-Figures from `make check` on a clean clone of commit 140a570 (2026-12-21), with nothing beside it and an empty HOME, pinned to two cores (run 16 of `doc/ci_runs.rst`, 4,963 s; the converter benches run at reltol 3e-4). The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The converter figures come from the whole converter on transistors with the logic in the loop, the DAC array extracted from its layout and the switch, drivers and comparator as schematics. The block figures are from the schematics, and the array's own figures from its extraction. No figure comes from the model, which is not built yet.
+Figures from `make check` on a clean clone of commit bbac6e4 (2026-12-21), with nothing beside it and an empty HOME, pinned to two cores (run 17 of `doc/ci_runs.rst`, 5,169 s; the converter benches run at reltol 3e-4). The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The converter figures come from the whole converter on transistors with the logic in the loop, the DAC array extracted from its layout and the switch, drivers and comparator as schematics. The block figures are from the schematics, and the array's own figures from its extraction. Rows marked (model) come from `sar10.model` on steps, offset and noise simulated in the same run at the same corner. Every figure that run 16 also gave came out the same, value for value. The last line of both sign-offs was SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -118,16 +125,23 @@ Figures from `make check` on a clean clone of commit 140a570 (2026-12-21), with 
 | weight_error_rss, nine systematic bit-weight errors (array configuration) | ≤ 0.085 LSB | 0.0172 | 0.0143 | 0.0207 | met |
 | largest bit-weight error (stretch) | ≤ 0.06 LSB | 0.0107 | 0.0089 | 0.0129 | met |
 | top plate's own parasitic, to VSS and substrate (reported) | reported | 66.5 fF | 66.5 fF | 66.5 fF |  |
-| model_agreement, model_sndr, yield_agreement |  |  |  |  | model not built |
+| model_agreement, model's codes against the transistors' for the eight DC inputs, largest difference (model, extracted array) | ≤ 1 LSB | 0 | 0 | 1 | met (6) |
+| model_sndr, worst of 10 mismatch samples, 8192 samples of a -0.5 dBFS sine with comparator noise and kT/C (model) | ≥ 56 dB | 61.38 dB | 61.40 dB | 61.19 dB | met |
+| model_sndr_stretch, the same (stretch) | ≥ 59 dB | 61.38 dB | 61.40 dB | 61.19 dB | met, printed |
+| model_weight_error, the core's largest bit-weight error from the model's steps, nominal (project row) | ≤ 0.06 LSB | 0.0103 |  |  | met |
+| yield_agreement, closed-form DNL yield against the model's Monte Carlo, 10,000 dies at each of five unit sigmas (model) | ≤ 2 pp | 0.50 pp |  |  | met |
+| dnl_yield, 1,000 model dies at the drawn unit's 0.219% with DNL below 0.5 LSB (stretch) | ≥ 99% | 100% |  |  | met, printed |
 | logic_failures, failed checks of the logic's self-checking testbench (5) | ≤ 0 | 0 |  |  | met, 3,206 conversions, 673,854 checks |
 | logic_reset, output bits unknown after reset in Icarus (5) | ≤ 0 | 0 |  |  | met, 478 checks |
 | logic_setup_slack, slow Liberty (ss, 1.60 V, 100 C), 5% derate (5) | ≥ 0 ns | 2.59 ns |  |  | met |
 | logic_hold_slack, fast Liberty (ff, 1.95 V, -40 C), 5% derate (5) | ≥ 0 ns | 0.29 ns |  |  | met |
 | logic_route_violations (5) | 0 | 0 |  |  | met |
-| logic power at 8 MHz, vectorless, fast Liberty (slow Liberty) | reported | 42.6 uW (30.2 uW) |  |  |  |
+| logic power at 8 MHz, vectorless, fast Liberty (slow Liberty) (7) | reported | 42.6 uW (30.2 uW) |  |  |  |
+| whole macro: analog 9.06 uW at tt and the logic at the fast Liberty (7) | reported | 51.7 uW |  |  |  |
+| Walden figure of merit, whole macro, with the model's worst SNDR of 61.19 dB (ENOB 9.87) (7) | reported | 110 fJ a step |  |  |  |
 | logic cells after the flow, fill excluded | reported | 246 |  |  |  |
 
-(1) The transient carries no device noise, so the SNDR holds quantization, distortion and decision errors but no thermal or comparator noise. Added to the 0.68 mV rms of quantization, the comparator's noise estimate of 0.10 to 0.18 mV rms would take under 0.3 dB off it. The model is to carry that noise.
+(1) The transient carries no device noise, so the SNDR holds quantization, distortion and decision errors but no thermal or comparator noise. The model carries that noise (`model_sndr`).
 
 (2) Analog supply and references only. The logic and the d_cosim bridges draw nothing from VDD in these runs, so the logic's power is not included.
 
@@ -135,29 +149,35 @@ Figures from `make check` on a clean clone of commit 140a570 (2026-12-21), with 
 
 (4) At ss_cold the last decision of the conversions at -1.14 V and +1.14 V went the wrong way, at ideal residues of +0.059 and -0.055 LSB (0.13 mV). Run 14 judged seven other inputs in a bench of their own and found none wrong.
 
-(5) From `signoff sim signoff/sar10.toml logic_flow --corner tt` on commit de4283d, outside the clean-clone run. The flow times its own two Liberty corners, which the table shows under tt. The worst setup path is an UP output against its 5 ns budget. The comparator gate's latch borrows time, and OpenSTA reads zero slack at a latch that borrows, so `flow/run.py` judges it by the time left before it closes (37.5 ns). The logic bench's rows come from `signoff sim signoff/sar10.toml logic --corner tt`, also outside that run. Logic simulation has no corner, so both rows hold at tt alone.
+(5) The flow times its own two Liberty corners, which the table shows under tt. The worst setup path is an UP output against its 5 ns budget. The comparator gate's latch borrows time, and OpenSTA reads zero slack at a latch that borrows, so `flow/run.py` judges it by the time left before it closes (37.5 ns). Logic simulation has no corner, so the logic bench's rows hold at tt alone.
 
-The stress rows hold every 1.8 V device of the switch, taken from the cell's netlist by `sar10.stress`. The planted switch fault (`tests/faults/bootstrap_bottom_plate_vss.patch`) is caught by `switch_sfdr` and by `switch_startup`, the planted driver fault (`tests/faults/dac_c8_pulldown_long.patch`) by `dac_settling`, and the planted layout fault (`tests/faults/cdac_top_lines_over_buses.patch`) by `weight_error_rss`. The planted logic fault (`tests/faults/logic_first_track_short.patch`) shortens the first track after reset or EN to five cycles. Applied to a copy of the project, it made the logic bench report 108,838 failed checks, and it has not yet been through a sign-off run. The sine record at ss_cold and ff_hot (`make sine-corners`), the crossing runs and production's one-pass trim are in the datasheet and in `doc/crossings.rst`.
+(6) At ff_hot the model reads one code further out than the transistors at -1.14 V and at +1.14 V: its coded range from the steps is 2.3434 V against the transistors' 2.3465 V (datasheet, Model against transistors). The codes agree exactly at tt and ss_cold.
+
+(7) The flow's power is a vectorless estimate at 8 MHz, not a simulation. The whole macro's figure adds the worst of its two Liberty corners to the analog power at tt (39.3 uW and 84 fJ a step with the slow Liberty's 30.2 uW). Without the logic the figure of merit is 19 fJ a step.
+
+The stress rows hold every 1.8 V device of the switch, taken from the cell's netlist by `sar10.stress`. The planted switch fault (`tests/faults/bootstrap_bottom_plate_vss.patch`) is caught by `switch_sfdr` and by `switch_startup`, the planted driver fault (`tests/faults/dac_c8_pulldown_long.patch`) by `dac_settling`, and the planted layout fault (`tests/faults/cdac_top_lines_over_buses.patch`) by `weight_error_rss`. The planted core fault (`tests/faults/core_c1_c0_buses_crossed.patch`, the P array's C1 and C0 pins crossed) is caught by `model_weight_error`, and the planted logic fault (`tests/faults/logic_first_track_short.patch`, a first track of five cycles after reset or EN) by `logic_failures`. All five faults of `signoff/sar10.toml` and the array's fault were caught in run 17. The sine record at ss_cold and ff_hot (`make sine-corners`), the crossing runs and production's one-pass trim are in the datasheet and in `doc/crossings.rst`.
 
 Every open item, with its reason, is in `signoff/pending`.
 
 ### CI time
 
-The last clean-clone `.ci/run` (run 16, commit 140a570, empty HOME, nothing beside the clone, pinned with `taskset -c 0,1`, two sign-off jobs) passed in 4,963 s (83 minutes), with 161 CPU-minutes in the sign-off runs. That meets the budget of 90 minutes on two cores, with 7 minutes to spare:
+The last clean-clone `.ci/run` (run 17, commit bbac6e4, empty HOME, nothing beside the clone, pinned with `taskset -c 0,1`, two sign-off jobs) passed in 5,169 s (86 minutes), with 165 CPU-minutes in the sign-off runs. That meets the budget of 90 minutes on two cores by 4 minutes. The margin is small against the machine's own spread: the same sine record took 3,081 s in run 16 and 2,362 s here, so on a slower day the run can pass 90 minutes (`doc/ci_runs.rst`).
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| adc_sine (four parts, one after another) | 1 | 3,081 s | 3,081 s |
-| adc_dc (at tt the search through DOUT after the DC run) | 3 | 1,839 s | 2,977 s |
-| comparator_trim | 60 | 46 s | 1,580 s |
-| comparator_trim_dac | 3 | 278 s | 768 s |
-| comparator_delay | 3 | 175 s | 493 s |
-| switch_startup | 3 | 57 s | 163 s |
-| dac_settling | 3 | 43 s | 120 s |
-| switch_sfdr | 3 | 23 s | 62 s |
-| three planted faults of the converter | | | 208 s |
-
-The logic's flow came after run 16. Its bench took 187 s on one core on commit de4283d, and the script alone has taken from 190 s to 441 s on this machine, depending on its load.
+| adc_dc (at tt the search through DOUT after the DC run, and a steps run at each corner) | 3 | 1,331 s | 2,390 s |
+| adc_sine (four parts, one after another) | 1 | 2,362 s | 2,362 s |
+| comparator_trim | 60 | 38 s | 1,528 s |
+| model (ten samples a corner and the nominal run at tt) | 31 | 62 s | 1,420 s |
+| comparator_trim_dac | 3 | 296 s | 831 s |
+| comparator_delay | 3 | 178 s | 510 s |
+| logic_flow | 1 | 203 s | 203 s |
+| switch_startup | 3 | 66 s | 173 s |
+| dac_settling | 3 | 46 s | 130 s |
+| switch_sfdr | 3 | 23 s | 66 s |
+| logic | 1 | 7 s | 7 s |
+| model_yield | 1 | 4 s | 4 s |
+| five planted faults of the converter and the logic | | | 216 s |
 
 A converter bench runs at most half the cores' worth of ngspice processes, because more processes than cores cost CPU time as well as wall time. `doc/ci_runs.rst` keeps every run with its bench times.
 
@@ -170,7 +190,7 @@ A converter bench runs at most half the cores' worth of ngspice processes, becau
 | `rtl/` | `sar10_logic.sv`, its d_cosim wrapper `sar10_cosim.sv`, and `sar10_core_model.sv`, a behavioural view of the analog core for logic simulation |
 | `flow/` | the logic's OpenROAD flow on sky130hd: `config.mk`, the constraints `sar10_logic.sdc`, `corner_checks.tcl` (every endpoint's path at the slow and fast corners) and `run.py`, which runs the flow and prints its figures |
 | `benches/` | ngspice decks, the logic's SPICE wrapper with its bridges, and the logic's Icarus testbenches with their script `logic.py` |
-| `sar10/` | Python: measurements, the tester's trim search, and the command benches |
+| `sar10/` | Python: measurements, the tester's trim search, the model and its parameters, and the converter's command benches |
 | `signoff/` | `sar10.toml` (the converter), `sar10_cdac.toml` (the drawn array), the copy of the locked limits, and `pending` |
 | `crossings/` | the configuration of the crossing runs, outside CI |
 | `tests/` | unit tests; `faults/` holds the planted faults |
