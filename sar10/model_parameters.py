@@ -1,4 +1,4 @@
-"""The model's parameters from simulations of sar10_core and sar10_comp at one corner and sample."""
+"""The model's steps and top-plate capacitance from a run of sar10_core at one corner and sample."""
 import math
 import re
 import subprocess
