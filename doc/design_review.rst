@@ -51,7 +51,9 @@ stands in ``signoff/pending`` until it has one.
      - ``tests/test_logic_cosim.py`` checks the reset values and the six track
        cycles. The logic bench (``logic_failures``) checks them after every reset
        and EN rise in Icarus, and the planted
-       ``tests/faults/logic_first_track_short.patch`` breaks them.
+       ``tests/faults/logic_first_track_short.patch`` breaks them. The reset
+       test (``logic_reset``) fails on any unknown output bit after reset, and
+       the planted ``tests/faults/logic_dout_not_reset.patch`` leaves 20.
        ``switch_startup`` starts from an empty boost capacitor through the
        reset sequence. ``adc_dc`` prints ``first_conversion_diff_lsb``.
        ``make crossings`` holds EN low for 1 ms at ff, 85 C
@@ -87,7 +89,7 @@ stands in ``signoff/pending`` until it has one.
        bulk overstresses whatever is done, and a power-down in track left 2.9 V
        across thin oxide.
      - serious
-     - Every 1.8 V device keeps |Vgs|, |Vgd| and |Vds| within 1.95 V, gate to
+     - Every 1.8 V device keeps the magnitudes of Vgs, Vgd and Vds within 1.95 V, gate to
        bulk above that only with the channel inverted. The gate pull-down is
        cascoded and reset holds the switch off.
      - The project's rows ``switch_stress``, ``switch_powerdown_track_stress``

@@ -538,3 +538,22 @@ The first cut of ``dac_settling`` gathered its three errors with ngspice's
 ``compose`` stored 0.00016171, so the largest error printed was not any of the
 three. The bench now finds the largest by comparison, and takes the fast run's
 values from its own plot (``tran1``), since ``$&`` carries only six digits.
+
+Model steps run: the transient ran twice
+----------------------------------------
+The first cut of the model's steps run took 58 s where its log gave 39 s of
+analysis and load. The deck had a ``.tran`` line and ``.meas`` lines as well as
+a ``.control`` block with ``run`` and ``rusage``, and ngspice in batch mode ran
+the transient twice (two "Initial Transient Solution" lines in the log). The
+deck now holds its analysis and its reads in the ``.control`` block only, and
+the log shows one transient.
+
+Drift record: the repeat check at trim_ss sample 1
+--------------------------------------------------
+``make drift-record`` stops at trim_ss sample 1. ``trim_drift`` finds word 8's
+threshold at +0.126 mV in the search's own ngspice process and at -0.081 mV in
+a fresh one, beyond the bench's 80 uV repeat limit, and it did the same when
+that die was run alone. The decisions at word 8 rise cleanly with the input in
+both processes. The cause is not found and the limit is kept, so the item
+stands in ``signoff/pending`` and the datasheet's drift plot shows the 16 dies
+of the recorded runs of 9903a59 and f6bf75b.

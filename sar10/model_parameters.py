@@ -101,6 +101,9 @@ def steps_deck(header, netlist):
         "vsample sample 0 0",
         ".ic v(xcore.topp)={vcm} v(xcore.topn)={vcm}",
     ]
+    # UP and DN come from PWL sources with 1 ns edges, as the logic's bridges
+    # drive them in the converter benches. Each step is read settled, so the
+    # drive's impedance does not enter the figure.
     intervals = pulses()
     for pin in ("up", "dn"):
         for bit in range(model.CAPACITORS - 1, -1, -1):
