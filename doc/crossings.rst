@@ -351,17 +351,17 @@ bias).
      - -0.88
      - -0.00
 
-Every held word stays within the 1.5 mV limit at every end, and the worst is
-1.36 mV at -40 C for the ss die whose untrimmed offset was -8.31 mV (word +18).
-The drift grows with the size of the word: dies with words of -2 to +8 move by
-at most 0.86 mV, and the three dies with words of +11 to +18 by 0.96 to 1.67 mV,
-the largest always at -40 C and against the sign of the word. We think the trim
-step follows the pair's I/gm, which falls in the cold, while the mismatch
-offset that the word cancels changes far less. Going by these runs, a die with
-an untrimmed offset beyond about 9 mV (a little over two sigma) would leave
-more than 1.5 mV at -40 C after a one-pass trim at 27 C. The specification's
-row searches the word at each corner, so it does not depend on this, but a
-product that trims once should know it.
+Every held word stays within the 1.5 mV limit at each end taken alone, and the
+worst is 1.36 mV at -40 C for the ss die whose untrimmed offset was -8.31 mV
+(word +18). The drift grows with the size of the word: dies with words of -2 to
++8 move by at most 0.86 mV, and the three dies with words of +11 to +18 by 0.96
+to 1.67 mV, the largest always at -40 C and against the sign of the word. We
+think the trim step follows the pair's I/gm, which falls in the cold, while the
+mismatch offset that the word cancels changes far less. Going by these runs, a
+die with an untrimmed offset beyond about 9 mV (a little over two sigma) would
+leave more than 1.5 mV at -40 C and 1.8 V after a one-pass trim at 27 C. The
+specification's row searches the word at each corner, so it does not depend on
+this, but a product that trims once should know it.
 
 EN low for 1 ms
 ---------------
