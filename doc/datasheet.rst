@@ -300,20 +300,21 @@ differ only in the time step of the noise estimate's transient).
      - -1.29
      - -0.41
 
-Production's figure is therefore the one-pass residual: at most 1.72 mV at
--40 C and 1.06 mV at 85 C at 1.8 V over these 16 dies, against 0.33 mV at 27 C,
-and two of the 16 (untrimmed -8.38 and +8.62 mV) leave more than 1.5 mV in the
-cold. At -40 C with 1.7 V and at 85 C with 1.9 V the residual is larger, and
-dies that stay within 1.5 mV in this table exceed 1.5 mV there. The trim step
-follows the pair's I/gm, so the step changes with temperature while the mismatch
-it cancels barely does, and the drift grows with the word. A line through the
-cold drift of the 16 dies gives 0.159 mV of drift for each mV of untrimmed
-offset, plus 0.20 mV. Going by that line, a die leaves more than 1.5 mV at
--40 C when its untrimmed offset lies above +8.2 mV or below -10.7 mV. With the
-untrimmed sigma of 4.07 mV at tt (``comparator_trim``, 20 samples), that is
-about 2.6% of dies at -40 C and 1.8 V, and the share is larger at 1.7 V. The
-per-corner figure of the results table below (``trimmed_offset``) searches the
-word at each corner. A trim whose step does not follow I/gm is later work.
+Production's figure is therefore the one-pass residual: at most 1.72 mV at -40 C
+and 1.06 mV at 85 C at 1.8 V over these 16 dies, against 0.33 mV at 27 C, and
+two of the 16 (untrimmed -8.38 and +8.62 mV) leave more than 1.5 mV in the cold.
+At -40 C with 1.7 V and at 85 C with 1.9 V the residual is larger, as runs
+outside the project's benches showed: at tt, with the schematic comparator, dies
+that stay within 1.5 mV at 1.8 V exceeded 1.5 mV there. The trim step follows
+the pair's I/gm, so the step changes with temperature while the mismatch it
+cancels barely does, and the drift grows with the word. A line through the cold
+drift of the 16 dies gives 0.159 mV of drift for each mV of untrimmed offset,
+plus 0.20 mV. Going by that line, a die leaves more than 1.5 mV at -40 C when
+its untrimmed offset lies above +8.2 mV or below -10.7 mV. With the untrimmed
+sigma of 4.07 mV at tt (``comparator_trim``, 20 samples), that is about 2.6% of
+dies at -40 C and 1.8 V, and the share is larger at 1.7 V. The per-corner figure
+of the results table below (``trimmed_offset``) searches the word at each
+corner. A trim whose step does not follow I/gm is later work.
 
 Results
 -------

@@ -308,10 +308,10 @@ stands in ``signoff/pending`` until it has one.
        ``tests/test_comparator_trim.py``, ``tests/test_bench_errors.py`` and the
        coherent records of ``tests/cases/``.
    * - R26
-     - One-pass residuals were stated for the whole range, but ``trim_drift``
-       moves temperature and supply one at a time.
+     - One-pass residuals were stated for the whole range; ``trim_drift`` moves
+       temperature and supply one at a time.
      - serious
      - The datasheet and crossing page say so and name the combined ends as
        worse.
-     - None; documents only.
+     - None; no run holds the combined ends.
 
