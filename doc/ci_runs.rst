@@ -408,3 +408,81 @@ taken about 112 minutes, within CI's 120-minute stop but beyond the budget. The
 model's 31 runs are the new cost (about 45 s each on one idle core, of which
 about 18 s is ngspice instantiating the core's devices in the steps run and the
 rest the comparator's search and noise estimate).
+
+Runs 18 and 19 ran 85681e7 and a32d6d2 the same way, with the sixth planted
+fault (``tests/faults/logic_dout_not_reset.patch``) in the sign-off. Their
+benches and decks are those of run 17; between bbac6e4 and a32d6d2 only
+comments, documents, the sixth fault's entry and the about text of three rows
+of the limits file changed. Run 18 passed in 2,854 s (the sign-offs 2,833 s)
+with 93 CPU-minutes in the sign-off runs, and run 19 in 2,963 s (the sign-offs
+2,938 s) with 97 CPU-minutes. Both caught the six planted faults of
+``signoff/sar10.toml`` and the array's fault, and met every row. Nothing was
+beside either clone, so the sign-off's lock check read not applicable; for
+a32d6d2, ``signoff lock`` in the project's own folder, with the locked limits
+beside it, passed. Their figures were not compared with run 17's value for
+value. Bench times of run 19, from the run's own table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - adc_dc (at tt the search after the DC run, and a steps run at each corner)
+     - 3
+     - 866 s
+     - 1,437 s
+   * - adc_sine (four parts, one after another)
+     - 1
+     - 1,428 s
+     - 1,428 s
+   * - comparator_trim
+     - 60
+     - 20 s
+     - 804 s
+   * - model (ten samples at each corner and the nominal run at tt)
+     - 31
+     - 35 s
+     - 795 s
+   * - comparator_trim_dac
+     - 3
+     - 164 s
+     - 465 s
+   * - comparator_delay
+     - 3
+     - 82 s
+     - 234 s
+   * - logic_flow
+     - 1
+     - 137 s
+     - 137 s
+   * - switch_startup
+     - 3
+     - 38 s
+     - 112 s
+   * - dac_settling
+     - 3
+     - 25 s
+     - 67 s
+   * - switch_sfdr
+     - 3
+     - 13 s
+     - 37 s
+   * - logic
+     - 1
+     - 6 s
+     - 6 s
+   * - model_yield
+     - 1
+     - 2 s
+     - 2 s
+   * - the six planted faults of the converter and the logic
+     -
+     -
+     - 140 s
+
+Every bench took less time than in run 17 (the sine record 1,428 s against
+2,362 s, adc_dc's longest run 866 s against 1,331 s) with the same decks, so
+the machine was faster on the day of these runs. The budget is still judged by
+run 17, the slowest of the three.

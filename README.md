@@ -155,13 +155,13 @@ Figures from `make check` on a clean clone of commit bbac6e4 (2026-12-21), with 
 
 (7) The flow's power is a vectorless estimate at 8 MHz, not a simulation. The whole macro's figure adds the worst of its two Liberty corners to the analog power at tt (39.3 uW and 84 fJ a step with the slow Liberty's 30.2 uW). Without the logic the figure of merit is 19 fJ a step.
 
-The stress rows hold every 1.8 V device of the switch, taken from the cell's netlist by `sar10.stress`. The planted switch fault (`tests/faults/bootstrap_bottom_plate_vss.patch`) is caught by `switch_sfdr` and by `switch_startup`, the planted driver fault (`tests/faults/dac_c8_pulldown_long.patch`) by `dac_settling`, and the planted layout fault (`tests/faults/cdac_top_lines_over_buses.patch`) by `weight_error_rss`. The planted core fault (`tests/faults/core_c1_c0_buses_crossed.patch`, the P array's C1 and C0 pins crossed) is caught by `model_weight_error`, and the planted logic fault (`tests/faults/logic_first_track_short.patch`, a first track of five cycles after reset or EN) by `logic_failures`. All five faults of `signoff/sar10.toml` and the array's fault were caught in run 17. A sixth fault of the logic came after run 17: `tests/faults/logic_dout_not_reset.patch` leaves DOUT uncleared in reset, and on a copy with it applied `signoff sim signoff/sar10.toml logic --corner tt` read 20 unknown output bits and missed `logic_reset` (and `logic_failures`, with 238 failed checks). It has not been through a whole sign-off run. The sine record at ss_cold and ff_hot (`make sine-corners`), the crossing runs and production's one-pass trim are in the datasheet and in `doc/crossings.rst`.
+The stress rows hold every 1.8 V device of the switch, taken from the cell's netlist by `sar10.stress`. The planted switch fault (`tests/faults/bootstrap_bottom_plate_vss.patch`) is caught by `switch_sfdr` and by `switch_startup`, the planted driver fault (`tests/faults/dac_c8_pulldown_long.patch`) by `dac_settling`, and the planted layout fault (`tests/faults/cdac_top_lines_over_buses.patch`) by `weight_error_rss`. The planted core fault (`tests/faults/core_c1_c0_buses_crossed.patch`, the P array's C1 and C0 pins crossed) is caught by `model_weight_error`, and the planted logic fault (`tests/faults/logic_first_track_short.patch`, a first track of five cycles after reset or EN) by `logic_failures`. All five faults of `signoff/sar10.toml` and the array's fault were caught in run 17. A sixth fault of the logic came after run 17: `tests/faults/logic_dout_not_reset.patch` leaves DOUT uncleared in reset, and on a copy with it applied `signoff sim signoff/sar10.toml logic --corner tt` read 20 unknown output bits and missed `logic_reset` (and `logic_failures`, with 238 failed checks). Runs 18 and 19 (commits 85681e7 and a32d6d2) caught all six faults of `signoff/sar10.toml` and the array's fault. The sine record at ss_cold and ff_hot (`make sine-corners`), the crossing runs and production's one-pass trim are in the datasheet and in `doc/crossings.rst`.
 
 Every open item, with its reason, is in `signoff/pending`.
 
 ### CI time
 
-The last clean-clone `.ci/run` (run 17, commit bbac6e4, empty HOME, nothing beside the clone, pinned with `taskset -c 0,1`, two sign-off jobs) passed in 5,169 s (86 minutes), with 165 CPU-minutes in the sign-off runs. That meets the budget of 90 minutes on two cores by 4 minutes. The margin is small against the machine's own spread: the same sine record took 3,081 s in run 16 and 2,362 s here, so on a slower day the run can pass 90 minutes (`doc/ci_runs.rst`).
+The last clean-clone `.ci/run` (run 19, commit a32d6d2, empty HOME, nothing beside the clone, pinned with `taskset -c 0,1`, two sign-off jobs) passed in 2,963 s (49 minutes), with 97 CPU-minutes in the sign-off runs, and run 18 of 85681e7 in 2,854 s. They ran the benches of run 17 (commit bbac6e4) unchanged, with one planted logic fault more, and every bench took less time: the sine record 1,428 s against 2,362 s. The machine was faster on the day of these runs, not the benches, so the budget is judged by run 17: 5,169 s (86 minutes) and 165 CPU-minutes, within 90 minutes on two cores by 4 minutes. On a slower day the run can pass 90 minutes; the sine record took 3,081 s in run 16. The table is run 17's (`doc/ci_runs.rst`).
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
