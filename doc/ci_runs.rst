@@ -412,14 +412,19 @@ rest the comparator's search and noise estimate).
 Runs 18 and 19 ran 85681e7 and a32d6d2 the same way, with the sixth planted
 fault (``tests/faults/logic_dout_not_reset.patch``) in the sign-off. Their
 benches and decks are those of run 17; between bbac6e4 and a32d6d2 only
-comments, documents, the sixth fault's entry and the about text of three rows
-of the limits file changed. Run 18 passed in 2,854 s (the sign-offs 2,833 s)
+comments, documents and plots, the text of ``signoff/pending``, the sixth fault
+(its patch and its entry) and the about text of three rows of the limits file
+changed. Run 18 passed in 2,854 s (the sign-offs 2,833 s)
 with 93 CPU-minutes in the sign-off runs, and run 19 in 2,963 s (the sign-offs
 2,938 s) with 97 CPU-minutes. Both caught the six planted faults of
 ``signoff/sar10.toml`` and the array's fault, and met every row. Nothing was
 beside either clone, so the sign-off's lock check read not applicable; for
 a32d6d2, ``signoff lock`` in the project's own folder, with the locked limits
-beside it, passed. Their figures were not compared with run 17's value for
+beside it, passed. A clone with nothing beside it cannot show a lock
+mismatch: 85681e7 passed run 18 and then failed the project's CI, which has the
+locked limits beside the clone, because the locked file's about text for
+``trimmed_offset``, ``decision_time`` and ``switch_sfdr`` had changed; a32d6d2
+copies the locked file. Their figures were not compared with run 17's value for
 value. Bench times of run 19, from the run's own table:
 
 .. list-table::
